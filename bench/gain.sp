@@ -35,6 +35,5 @@ let hold_low_t = valid_low_s + 0.9u
 let hold_high_t = valid_high_s + 0.9u
 meas tran hold_low_v find v(adc) at=$&hold_low_t
 meas tran hold_high_v find v(adc) at=$&hold_high_t
-let gain = ((hold_high_v - level_high_v) - (hold_low_v - level_low_v)) / 4m
-echo "gain = $&gain"
+echo "step_mv = 4"
 .endc

@@ -1,4 +1,4 @@
-Rembric supply current over a measurement
+Rembric supply current over a calibration and a measurement
 * ============================================================================
 * supply.sp
 * Mean supply current of the whole readout, bridge excluded
@@ -13,22 +13,25 @@ Rembric supply current over a measurement
 * Sequence
 * ----------------------------------------------------------------------------
 
-* Mid-scale codes are loaded at 1.5 us. The current is averaged from busy
-* rising to valid rising, over the measurement cycle itself.
+* A calibration from 1.5 us, then one measurement. The current is averaged
+* from busy rising to cal_done rising, and over the measurement from busy
+* rising to valid rising.
 vrst_n   rst_n_drive 0 pwl(0 0 0.8u 0 0.805u {vdd})
-vcal     cal_drive   0 0
-vload    load_drive  0 pwl(0 0 1.2u 0 1.205u {vdd} 2.2u {vdd} 2.205u 0)
-vmeas    meas_drive  0 pwl(0 0 3.2u 0 3.205u {vdd} 4.2u {vdd} 4.205u 0)
-.param load_code = 8256
+vcal     cal_drive   0 pwl(0 0 1.2u 0 1.205u {vdd} 2.2u {vdd} 2.205u 0)
+vmeas    meas_drive  0 pwl(0 0 {meas_at} 0 {meas_at + 5n} {vdd} {meas_at + 1u} {vdd} {meas_at + 1.005u} 0)
+vload    load_drive  0 0
 vsignal  inp inp_bridge 0
+.param meas_at = 142.2u
+.run
 
 .control
 set num_threads=1
-save i(vsupply) v(busy) v(valid)
-tran 50n 18u
-meas tran busy_s when v(busy)=0.8 rise=1
-meas tran valid_s when v(valid)=0.8 rise=1
-meas tran supply_a avg i(vsupply) from=$&busy_s to=$&valid_s
-let idd = -supply_a * 1e6
-echo "idd_ua = $&idd"
+save i(vsupply) v(busy) v(valid) v(cal_done)
+run
+meas tran calibrate_from_s when v(busy)=0.8 rise=1
+meas tran calibrate_to_s when v(cal_done)=0.8 rise=1
+meas tran measure_from_s when v(busy)=0.8 rise=2
+meas tran measure_to_s when v(valid)=0.8 rise=1
+meas tran calibrate_supply_a avg i(vsupply) from=$&calibrate_from_s to=$&calibrate_to_s
+meas tran measure_supply_a avg i(vsupply) from=$&measure_from_s to=$&measure_to_s
 .endc

@@ -21,6 +21,14 @@ LINEARITY_POINTS = np.linspace(-5e-3, 5e-3, 11)
 COVERAGE_TOTALS = {0: (-60e-3, -10e-3), 127: (10e-3, 60e-3)}
 COVERAGE_STEP = 5e-3
 
+# The bridge is calibrated once at start-up, so nothing removes flicker
+# between calibration and a reading. The band starts at 1 mHz, which covers
+# readings up to a few minutes after calibration.
+NOISE_START = 1e-3
+NOISE_STOP = 10e6
+NOISE_POINTS_PER_DECADE = 20
+NOISE_EDGES = {"input_noise_uv": 1e-3, "input_noise_from_0p1hz_uv": 0.1, "input_noise_from_1hz_uv": 1.0}
+
 
 # ----------------------------------------------------------------------------
 # Deck
@@ -99,7 +107,8 @@ def control(kind, offset_mv):
                        LINEARITY_POINTS[1] - LINEARITY_POINTS[0])
 
     elif kind == "noise":
-        lines += ["alter @vsignal[acmag] = 1", "noise v(sense) vsignal dec 20 1 10meg 1",
+        lines += ["alter @vsignal[acmag] = 1",
+                  f"noise v(sense) vsignal dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1",
                   "setplot previous", "wrdata input_noise.txt inoise_spectrum"]
 
     return "\n".join(lines)
@@ -186,16 +195,25 @@ def linearity_figures(folder):
 
 
 def noise_figures(folder):
+    """Window noise from each lower band edge, and the white and flicker shares
+    of the figure from 1 mHz."""
     values = table(folder, "input_noise", 2)
     frequency, density = values[:, 0], values[:, 1]
-    total = measure.window_noise(frequency, density, WINDOW)
-    band = (frequency >= 1e4) & (frequency <= 1e6)
-    if not np.any(band):
-        raise measure.MeasureError("the noise run does not reach 10 kHz to 1 MHz")
-    floor = np.min(density[band])
+    if not frequency[0] <= NOISE_START * 1.001 or not frequency[-1] >= 1e6:
+        raise measure.MeasureError(f"the noise run spans {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
+                                   f"not {NOISE_START:g} Hz to 1 MHz")
+    decades = np.log10(frequency[-1] / frequency[0])
+    if frequency.size < 10 * decades:
+        raise measure.MeasureError(f"{frequency.size} noise points over {decades:.1f} decades, under 10 a decade")
+    result = {}
+    for name, edge in NOISE_EDGES.items():
+        band = frequency >= edge * 0.999
+        result[name] = 1e6 * measure.window_noise(frequency[band], density[band], WINDOW)
+    flat = (frequency >= 1e4) & (frequency <= 1e6)
+    floor = np.min(density[flat])
+    total = result["input_noise_uv"] * 1e-6
     white = min(measure.window_noise(frequency, np.full_like(density, floor), WINDOW), total)
-    return {
-        "input_noise_uv": 1e6 * total,
+    return result | {
         "white_noise_uv": 1e6 * white,
         "flicker_noise_uv": 1e6 * np.sqrt(total ** 2 - white ** 2),
         "white_density_nv": 1e9 * floor,
@@ -216,7 +234,12 @@ def main(argv=None):
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         supply = float(os.environ["SIGNOFF_VDD"])
-        offset_mv = float(os.environ.get("SIGNOFF_OFFSET_MV", "0"))
+        # Linearity and noise rows always name a bridge offset, so a lost
+        # variable must not read as 0 mV. The coverage rows of trim name none.
+        if arguments.kind == "trim":
+            offset_mv = float(os.environ.get("SIGNOFF_OFFSET_MV", "0"))
+        else:
+            offset_mv = float(os.environ["SIGNOFF_OFFSET_MV"])
     except (KeyError, ValueError) as error:
         print(f"chain: the signoff environment is incomplete ({error})", file=sys.stderr)
         return 2

@@ -120,7 +120,49 @@ def supply_step(found, supply):
                                        abs(residuals["high"] - residuals["nominal"])))
 
 
-BENCHES = {"calibrate": calibrate, "stability": stability, "startup": startup, "supply_step": supply_step}
+# ----------------------------------------------------------------------------
+# gain
+# ----------------------------------------------------------------------------
+
+def gain(found, supply):
+    """Gain over the window from two measurements step_mv apart at the input.
+
+    Each ramp is its held end minus its own held reset level, as the ADC
+    subtracts them.
+    """
+    names = ["level_low_v", "hold_low_v", "level_high_v", "hold_high_v", "step_mv"]
+    values = dict(zip(names, figures.require(found, names)))
+    _, found_gain = measure.offset_and_gain(values["level_low_v"], values["hold_low_v"],
+                                            values["level_high_v"], values["hold_high_v"],
+                                            values["step_mv"] * 1e-3)
+    figures.emit("gain", found_gain)
+
+
+# ----------------------------------------------------------------------------
+# supply
+# ----------------------------------------------------------------------------
+
+def supply_current(found, supply):
+    """Mean supply current over the measurement and over the calibration.
+
+    The meter's current flows out of the supply's + node, so ngspice reports
+    it negative; a positive mean means the readout fed the rail and is refused.
+    """
+    names = ["measure_supply_a", "calibrate_supply_a"]
+    values = dict(zip(names, figures.require(found, names)))
+    drawn = {}
+    for name, current in values.items():
+        if not current < 0:
+            raise measure.MeasureError(f"{name} is {current:.4g} A, so no current was drawn")
+        drawn[name] = -current * 1e6
+    figures.emit("idd_ua", drawn["measure_supply_a"])
+    figures.emit("idd_calibrate_ua", drawn["calibrate_supply_a"])
+    _, most = measure.worst(drawn, lowest=False)
+    figures.emit("idd_max_ua", most)
+
+
+BENCHES = {"calibrate": calibrate, "stability": stability, "startup": startup, "supply_step": supply_step,
+           "gain": gain, "supply": supply_current}
 
 
 def main(argv=None):

@@ -215,17 +215,46 @@ def test_linearity_known_bow(tmp_path):
     assert expected > 0.5
 
 
-def test_noise_white_share(tmp_path):
-    frequency = np.logspace(0, 7, 141)
-    white = 100e-9
-    density = np.sqrt(white ** 2 * (1 + 1e3 / frequency))
-    np.savetxt(tmp_path / "input_noise.txt", np.column_stack([frequency, density]))
+def write_noise(folder, start=1e-3, per_decade=20, window_corner=1e3):
+    decades = round(np.log10(1e7 / start))
+    frequency = np.logspace(np.log10(start), 7, decades * per_decade + 1)
+    density = np.sqrt((100e-9) ** 2 * (1 + window_corner / frequency))
+    np.savetxt(folder / "input_noise.txt", np.column_stack([frequency, density]))
+
+
+def test_noise_known_answer_from_each_edge(tmp_path):
+    # 100 nV/rtHz white with a 1 kHz flicker corner over a 10 us window. The
+    # white share is 100 nV / sqrt(2 x 10 us) = 22.36 uV. The flicker share
+    # from an edge f1 is (100 nV)^2 x 1 kHz x (ln(1 / (f1 T)) - 0.9151), the
+    # constant being the integral of (sinc^2(x) - [x < 1]) / x taken apart on
+    # a fine linear grid: 13.23 uV from 1 mHz, 11.36 from 0.1 Hz, 10.29 from 1 Hz.
+    write_noise(tmp_path)
     result = chain.noise_figures(tmp_path)
-    assert result["white_density_nv"] == pytest.approx(100.0, rel=0.02)
-    assert result["white_noise_uv"] == pytest.approx(1e6 * white / math.sqrt(2 * chain.WINDOW), rel=0.05)
-    assert result["flicker_noise_uv"] > 0
-    total = math.hypot(result["white_noise_uv"], result["flicker_noise_uv"])
-    assert total == pytest.approx(result["input_noise_uv"], rel=1e-9)
+    assert result["white_density_nv"] == pytest.approx(100.0, rel=0.01)
+    assert result["white_noise_uv"] == pytest.approx(22.36, rel=0.01)
+    assert result["input_noise_uv"] == pytest.approx(25.98, rel=0.01)
+    assert result["input_noise_from_0p1hz_uv"] == pytest.approx(25.08, rel=0.01)
+    assert result["input_noise_from_1hz_uv"] == pytest.approx(24.62, rel=0.01)
+    assert result["flicker_noise_uv"] == pytest.approx(13.23, rel=0.03)
+
+
+def test_noise_window_slip_is_seen(tmp_path, monkeypatch):
+    # A 20 us window in place of 10 us reads 20.4 uV, which the known answer refuses.
+    write_noise(tmp_path)
+    monkeypatch.setattr(chain, "WINDOW", 20e-6)
+    assert chain.noise_figures(tmp_path)["input_noise_uv"] != pytest.approx(25.98, rel=0.01)
+
+
+def test_noise_from_1hz_only_fails(tmp_path):
+    write_noise(tmp_path, start=1.0)
+    with pytest.raises(measure.MeasureError):
+        chain.noise_figures(tmp_path)
+
+
+def test_noise_with_too_few_points_fails(tmp_path):
+    write_noise(tmp_path, per_decade=5)
+    with pytest.raises(measure.MeasureError):
+        chain.noise_figures(tmp_path)
 
 
 def test_noise_missing_table_fails(tmp_path):

@@ -58,3 +58,78 @@ def test_calibrate_garbled_figure_fails(capsys, tmp_path):
 def test_calibrate_missing_log_fails(capsys, tmp_path):
     status, _ = run(capsys, "calibrate", tmp_path / "absent.log")
     assert status != 0
+
+
+# ----------------------------------------------------------------------------
+# Known answers at a corner whose gain is not the nominal one
+# ----------------------------------------------------------------------------
+
+
+def test_calibrate_divides_by_the_measured_gain(capsys):
+    # 3.04 mV of ramp at 38.0 V/V is 80.0 uV. A nominal 47.6 V/V would read 63.9 uV.
+    status, printed = run(capsys, "calibrate", CASES / "calibrate_slow.log", supply=1.7)
+    assert status == 0
+    assert printed["residual_uv"] == pytest.approx(80.0, rel=1e-6)
+    assert printed["step_gain"] == pytest.approx(38.0, rel=1e-6)
+    assert printed["cycles"] == pytest.approx(156.004, abs=1e-3)
+    assert printed["coarse_code"] == 95
+    assert printed["fine_code"] == 127
+    assert printed["cal_error"] == 1
+
+
+# ----------------------------------------------------------------------------
+# Gain and supply current
+# ----------------------------------------------------------------------------
+
+
+def write_log(folder, values):
+    log = folder / "run.log"
+    log.write_text("".join(f"{name} = {value!r}\n" for name, value in values.items()))
+    return log
+
+
+def test_gain_known_answer(capsys, tmp_path):
+    # Ramps of -76.0 mV and +76.0 mV for -2 and +2 mV of input: 152.0 mV over 4 mV.
+    log = write_log(tmp_path, {"level_low_v": 0.9003, "hold_low_v": 0.8243, "level_high_v": 0.9001,
+                               "hold_high_v": 0.9761, "step_mv": 4.0})
+    status, printed = run(capsys, "gain", log)
+    assert status == 0
+    assert printed["gain"] == pytest.approx(38.0, rel=1e-9)
+
+
+def test_gain_with_swapped_windows_fails(capsys, tmp_path):
+    log = write_log(tmp_path, {"level_low_v": 0.9001, "hold_low_v": 0.9761, "level_high_v": 0.9003,
+                               "hold_high_v": 0.8243, "step_mv": 4.0})
+    status, printed = run(capsys, "gain", log)
+    assert status != 0 and "gain" not in printed
+
+
+def test_gain_without_its_step_fails(capsys, tmp_path):
+    log = write_log(tmp_path, {"level_low_v": 0.9003, "hold_low_v": 0.8243, "level_high_v": 0.9001,
+                               "hold_high_v": 0.9761})
+    status, _ = run(capsys, "gain", log)
+    assert status != 0
+
+
+def test_supply_known_answer_in_both_orders(capsys, tmp_path):
+    log = write_log(tmp_path, {"measure_supply_a": -178.3e-6, "calibrate_supply_a": -185.7e-6})
+    status, printed = run(capsys, "supply", log)
+    assert status == 0
+    assert printed["idd_ua"] == pytest.approx(178.3, rel=1e-9)
+    assert printed["idd_calibrate_ua"] == pytest.approx(185.7, rel=1e-9)
+    assert printed["idd_max_ua"] == pytest.approx(185.7, rel=1e-9)
+    log = write_log(tmp_path, {"measure_supply_a": -190.1e-6, "calibrate_supply_a": -185.7e-6})
+    status, printed = run(capsys, "supply", log)
+    assert printed["idd_max_ua"] == pytest.approx(190.1, rel=1e-9)
+
+
+def test_supply_current_of_the_wrong_sign_fails(capsys, tmp_path):
+    log = write_log(tmp_path, {"measure_supply_a": 178.3e-6, "calibrate_supply_a": -185.7e-6})
+    status, printed = run(capsys, "supply", log)
+    assert status != 0 and "idd_ua" not in printed
+
+
+def test_supply_missing_state_fails(capsys, tmp_path):
+    log = write_log(tmp_path, {"measure_supply_a": -178.3e-6})
+    status, _ = run(capsys, "supply", log)
+    assert status != 0
