@@ -56,7 +56,7 @@ T {long diode sets top Vsd} 340 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 250 0 0 {name=MPBC L=3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 280 0 0 {name=l29 lab=vbpc}
 C {lab_pin.sym} 280 250 0 0 {name=l30 lab=vbpc}
-C {lab_pin.sym} 320 220 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 320 220 0 0 {name=l31 lab=spc}
 C {lab_pin.sym} 320 250 0 0 {name=l32 lab=vdd}
 T {5 uA each, weak inversion, 400 um2 for offset} 640 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 250 0 0 {name=MIP L=2 W=200 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -98,13 +98,13 @@ T {3 uA mirror, standard Vt for matching} 640 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=MP1 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 530 0 0 {name=l57 lab=top1}
 C {lab_pin.sym} 580 500 0 0 {name=l58 lab=mirror}
-C {lab_pin.sym} 620 470 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 620 470 0 0 {name=l59 lab=sp1}
 C {lab_pin.sym} 620 500 0 0 {name=l60 lab=vdd}
 T {3 uA mirror, standard Vt for matching} 940 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=MP2 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 530 0 0 {name=l61 lab=top2}
 C {lab_pin.sym} 880 500 0 0 {name=l62 lab=mirror}
-C {lab_pin.sym} 920 470 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 920 470 0 0 {name=l63 lab=sp2}
 C {lab_pin.sym} 920 500 0 0 {name=l64 lab=vdd}
 T {3 uA PMOS cascode, low Vdsat} 1240 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 500 0 0 {name=MP3 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -155,3 +155,18 @@ C {sky130_fd_pr/res_high_po.sym} 900 1000 0 0 {name=RNB2 W=1 L=305.6 model=res_h
 C {lab_pin.sym} 900 970 0 0 {name=l209 lab=snb2}
 C {lab_pin.sym} 900 1030 0 0 {name=l210 lab=vss}
 C {lab_pin.sym} 880 1000 0 0 {name=l211 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 1250 0 0 {name=RP1 W=1 L=61 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1220 0 0 {name=l300 lab=vdd}
+C {lab_pin.sym} 0 1280 0 0 {name=l301 lab=sp1}
+C {lab_pin.sym} -20 1250 0 0 {name=l302 lab=vss}
+T {20 k, 0.06 V at 3 uA, lowers top mirror 1/f, costs 0.06 V of top swing} 40 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1250 0 0 {name=RP2 W=1 L=61 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 1220 0 0 {name=l303 lab=vdd}
+C {lab_pin.sym} 300 1280 0 0 {name=l304 lab=sp2}
+C {lab_pin.sym} 280 1250 0 0 {name=l305 lab=vss}
+T {matched to RP1} 340 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 1250 0 0 {name=RPC W=1 L=183 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1220 0 0 {name=l306 lab=vdd}
+C {lab_pin.sym} 600 1280 0 0 {name=l307 lab=spc}
+C {lab_pin.sym} 580 1250 0 0 {name=l308 lab=vss}
+T {60 k, same 0.06 V at 1 uA, keeps top Vsd} 640 1230 0 0 0.2 0.2 {}
