@@ -141,24 +141,24 @@ C {lab_pin.sym} 1120 870 0 0 {name=l93 lab=tbo_mid}
 C {lab_pin.sym} 1120 930 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 1080 900 0 0 {name=l95 lab=vg_mid}
 C {lab_pin.sym} 1120 900 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MCA1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MCA1 L=1.0 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l97 lab=out}
 C {lab_pin.sym} 1420 30 0 0 {name=l98 lab=ca}
 C {lab_pin.sym} 1380 0 0 0 {name=l99 lab=vcas}
 C {lab_pin.sym} 1420 0 0 0 {name=l100 lab=vss}
 T {cascode, two 8/1 halves, weak inversion, MAO drain near 0.4 V} 1440 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=MCA2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=MCA2 L=1.0 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l101 lab=out}
 C {lab_pin.sym} 1620 30 0 0 {name=l102 lab=ca}
 C {lab_pin.sym} 1580 0 0 0 {name=l103 lab=vcas}
 C {lab_pin.sym} 1620 0 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 300 0 0 {name=MCB1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 300 0 0 {name=MCB1 L=1.0 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 0 {name=l105 lab=pc}
 C {lab_pin.sym} 1420 330 0 0 {name=l106 lab=cb}
 C {lab_pin.sym} 1380 300 0 0 {name=l107 lab=vcas}
 C {lab_pin.sym} 1420 300 0 0 {name=l108 lab=vss}
 T {cascode, keeps MBO off the supply, drain at pc} 1440 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=MCB2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=MCB2 L=1.0 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l109 lab=pc}
 C {lab_pin.sym} 1620 330 0 0 {name=l110 lab=cb}
 C {lab_pin.sym} 1580 300 0 0 {name=l111 lab=vcas}
@@ -217,11 +217,11 @@ C {lab_pin.sym} 1900 870 0 0 {name=l148 lab=vdd}
 C {lab_pin.sym} 1900 930 0 0 {name=l149 lab=spo}
 C {lab_pin.sym} 1880 900 0 0 {name=l150 lab=vss}
 T {matched to RPI} 1940 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 1100 0 0 {name=RB W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1900 1100 0 0 {name=RB W=0.69 L=83.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 1070 0 0 {name=l151 lab=pb}
 C {lab_pin.sym} 1900 1130 0 0 {name=l152 lab=pc}
 C {lab_pin.sym} 1880 1100 0 0 {name=l153 lab=vss}
-T {47 kohm, 0.19 V at 4 uA, cascode gates below pb} 1940 1080 0 0 0.2 0.2 {}
+T {40 kohm, same bar as RPI, cascode gates 0.17 V below pb} 1940 1080 0 0 0.2 0.2 {}
 C {capa.sym} 2200 0 0 0 {name=Cw_out m=1 value=10f}
 C {lab_pin.sym} 2200 -30 0 0 {name=l154 lab=out}
 C {lab_pin.sym} 2200 30 0 0 {name=l155 lab=vss}
