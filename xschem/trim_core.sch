@@ -222,19 +222,3 @@ C {lab_pin.sym} 1900 1070 0 0 {name=l151 lab=pb}
 C {lab_pin.sym} 1900 1130 0 0 {name=l152 lab=pc}
 C {lab_pin.sym} 1880 1100 0 0 {name=l153 lab=vss}
 T {40 kohm, same bar as RPI, cascode gates 0.17 V below pb} 1940 1080 0 0 0.2 0.2 {}
-C {capa.sym} 2200 0 0 0 {name=Cw_out m=1 value=10f}
-C {lab_pin.sym} 2200 -30 0 0 {name=l154 lab=out}
-C {lab_pin.sym} 2200 30 0 0 {name=l155 lab=vss}
-T {wire to integrator} 2240 -20 0 0 0.2 0.2 {}
-C {capa.sym} 2200 200 0 0 {name=Cw_pb m=1 value=5f}
-C {lab_pin.sym} 2200 170 0 0 {name=l156 lab=pb}
-C {lab_pin.sym} 2200 230 0 0 {name=l157 lab=vss}
-T {wire load estimate} 2240 180 0 0 0.2 0.2 {}
-C {capa.sym} 2200 400 0 0 {name=Cw_in_trim m=1 value=10f}
-C {lab_pin.sym} 2200 370 0 0 {name=l158 lab=in_trim}
-C {lab_pin.sym} 2200 430 0 0 {name=l159 lab=vss}
-T {wire from follower drain} 2240 380 0 0 0.2 0.2 {}
-C {capa.sym} 2200 600 0 0 {name=Cw_in_fix m=1 value=10f}
-C {lab_pin.sym} 2200 570 0 0 {name=l160 lab=in_fix}
-C {lab_pin.sym} 2200 630 0 0 {name=l161 lab=vss}
-T {wire from follower drain} 2240 580 0 0 0.2 0.2 {}
