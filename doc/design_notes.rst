@@ -214,7 +214,7 @@ summing node held at 0.9 V. Currents are referred to the input through
 =========================================  ==================  ==================
 Figure                                     Before              Now
 =========================================  ==================  ==================
-Supply move per 10 mV, worst corner        0.48 nA (17 uV)     0.131 nA (4.6 uV)
+Supply move per 10 mV, worst corner        0.58 nA (20.3 uV)   0.131 nA (4.6 uV)
 Flicker from 1 mHz, slow_cold              20.0 uV             13.3 uV
 White, slow_cold                           13.8 uV             13.5 uV
 k per code, tt                             1.1171e-4           1.1190e-4
@@ -222,6 +222,10 @@ Largest fine step, tt, +0.3 uA             18.18 uV            18.33 uV
 DRC errors, LVS                            not drawn           0, match
 Wiring capacitance, all nets               estimated 35 fF     1728 fF
 =========================================  ==================  ==================
+
+The supply move was 0.58 nA before at slow_cold and is 0.131 nA now at
+fast_hot, the worst corner of each. Flicker and white noise are from 1 mHz,
+over the 10 us window, at slow_cold with 4.3 uA into in_fix.
 
 Headroom at slow_cold (ss, 1.7 V, -40 C) is 84 to 109 mV of V_DS beyond
 V_DSAT for MPO, 0.27 to 0.34 V for the output cascode and 53 to 116 mV for
@@ -257,8 +261,8 @@ MCB. At fast_hot MPO keeps only 9 to 25 mV beyond the simulator's V_DSAT.
    script converts every size to a real number.
 
 5.6 Mirror pole and the noise bench
-   The larger gates put about 11 pF on each mirror input and lower the
-   mirror pole to about 1 MHz. The noise bench refers noise to the input
+   The larger gates lower mirror A's bandwidth from 4.1 MHz to 1.7 MHz at
+   slow_cold (trim_core alone, current into in_trim). The noise bench refers noise to the input
    through the gain at each frequency, so the density above 1 MHz rises
    (1.76 against 0.37 uV/rtHz at 10 MHz at slow_cold, -20 mV) and the figure
    from 1 Hz reads 27.0 uV against 26.7 uV, while the figure from 1 mHz falls
