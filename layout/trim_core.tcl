@@ -7,9 +7,8 @@
 # metal3 tracks in the channels above and below its row through metal2 stubs,
 # and the tracks of one net meet on a vertical metal2 spine at the right.
 
-set out_dir [expr {[info exists env(TRIM_LAYOUT_DIR)] ? $env(TRIM_LAYOUT_DIR) : "build/layout"}]
-file mkdir $out_dir
-cd $out_dir
+file mkdir build/layout
+cd build/layout
 load trim_core -silent
 snap internal
 
@@ -119,7 +118,9 @@ proc size_of {kind} {
 }
 
 set pitch 0
+set columns 0
 foreach row $rows {
+    set columns [expr {max($columns, [llength $row])}]
     foreach entry $row {
         set pitch [expr {max($pitch, [lindex [size_of [lindex $entry 1]] 0] + $cell_gap)}]
     }
@@ -246,7 +247,7 @@ for {set index 0} {$index < $row_count} {incr index} {
 # Tracks and spines
 # ----------------------------------------------------------------------------
 
-set right [expr {10 * $pitch + 2.0}]
+set right [expr {$columns * $pitch + 2.0}]
 set nets {}
 foreach item $stubs {
     lassign $item channel side net x y
