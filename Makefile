@@ -13,11 +13,11 @@ LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CORNERS   := tt ss ff
 
-.PHONY: all netlists models rtl test signoff check calibrate clean
+.PHONY: all netlists models rtl layout layout-png test signoff check calibrate crossings clean
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlists models rtl
+all: netlists models rtl layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -55,6 +55,23 @@ rtl: build/rtl/cal_fsm_cosim.vvp
 build/rtl/cal_fsm_cosim.vvp: rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Drawn trim_core
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/trim_core.gds
+
+build/layout/trim_core.gds: layout/trim_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/trim_core.tcl > build/layout_magic.log 2>&1 || \
+	  { tail -20 build/layout_magic.log; exit 1; }
+	test -s $@
+
+# The committed picture of the layout, remade by hand after a layout change
+layout-png: build/layout/trim_core.gds
+	$${PYTHON_EXE:-python3} layout/trim_core_png.py build/layout/trim_core.gds doc/trim_core_layout.png
 
 # ----------------------------------------------------------------------------
 # Main job, tests and sign-off
