@@ -8,7 +8,29 @@ Rembric loop gains in place
 .param vref      = 0.9
 
 .include chain_fixture.spice
-.include codes_dc.spice
+
+* ----------------------------------------------------------------------------
+* Codes
+* ----------------------------------------------------------------------------
+
+* Each code's bits are decoded from one bench voltage, which the search in
+* the control block steps.
+vcoarse_code coarse_code 0 dc 64
+bc6 c6 0 v = {vdd} * (floor((v(coarse_code) + 0.5) / 64) - 2 * floor((v(coarse_code) + 0.5) / 128))
+bc5 c5 0 v = {vdd} * (floor((v(coarse_code) + 0.5) / 32) - 2 * floor((v(coarse_code) + 0.5) / 64))
+bc4 c4 0 v = {vdd} * (floor((v(coarse_code) + 0.5) / 16) - 2 * floor((v(coarse_code) + 0.5) / 32))
+bc3 c3 0 v = {vdd} * (floor((v(coarse_code) + 0.5) / 8)  - 2 * floor((v(coarse_code) + 0.5) / 16))
+bc2 c2 0 v = {vdd} * (floor((v(coarse_code) + 0.5) / 4)  - 2 * floor((v(coarse_code) + 0.5) / 8))
+bc1 c1 0 v = {vdd} * (floor((v(coarse_code) + 0.5) / 2)  - 2 * floor((v(coarse_code) + 0.5) / 4))
+bc0 c0 0 v = {vdd} * (floor((v(coarse_code) + 0.5) / 1)  - 2 * floor((v(coarse_code) + 0.5) / 2))
+vfine_code   fine_code   0 dc 8
+bf6 f6 0 v = {vdd} * (floor((v(fine_code) + 0.5) / 64) - 2 * floor((v(fine_code) + 0.5) / 128))
+bf5 f5 0 v = {vdd} * (floor((v(fine_code) + 0.5) / 32) - 2 * floor((v(fine_code) + 0.5) / 64))
+bf4 f4 0 v = {vdd} * (floor((v(fine_code) + 0.5) / 16) - 2 * floor((v(fine_code) + 0.5) / 32))
+bf3 f3 0 v = {vdd} * (floor((v(fine_code) + 0.5) / 8)  - 2 * floor((v(fine_code) + 0.5) / 16))
+bf2 f2 0 v = {vdd} * (floor((v(fine_code) + 0.5) / 4)  - 2 * floor((v(fine_code) + 0.5) / 8))
+bf1 f1 0 v = {vdd} * (floor((v(fine_code) + 0.5) / 2)  - 2 * floor((v(fine_code) + 0.5) / 4))
+bf0 f0 0 v = {vdd} * (floor((v(fine_code) + 0.5) / 1)  - 2 * floor((v(fine_code) + 0.5) / 2))
 
 * ----------------------------------------------------------------------------
 * Injection sources and the integrator's DC path
@@ -26,6 +48,47 @@ rdc vout xcore.xint.sum 1meg
 
 .control
 set num_threads=1
+option klu
+op
+set supply_volts = $&v(vdd)
+setplot const
+let coarse = 0
+let fine = 0
+let trial = 0
+let weight = 0
+let current = 0
+
+* code search, with the fine code held at 8 for the coarse bits as in cal_fsm
+* A trial bit is kept while the chain draws current out of vref, because the
+* integrator would then ramp up.
+let const.weight = 64
+while weight >= 1
+  let const.trial = coarse + weight
+  alter vcoarse_code dc = $&trial
+  op
+  let const.current = i(vvref)
+  if current < 0
+    let const.coarse = trial
+  end
+  let const.weight = floor(weight / 2)
+end
+alter vcoarse_code dc = $&coarse
+let const.fine = 0
+let const.weight = 64
+while weight >= 1
+  let const.trial = fine + weight
+  alter vfine_code dc = $&trial
+  op
+  let const.current = i(vvref)
+  if current < 0
+    let const.fine = trial
+  end
+  let const.weight = floor(weight / 2)
+end
+alter vfine_code dc = $&fine
+echo "coarse_code = $&coarse"
+echo "fine_code = $&fine"
+
 op
 let gate_a = v(xcore.xgm.xfollower.fga)
 let gate_b = v(xcore.xgm.xfollower.fgb)
@@ -74,11 +137,17 @@ wrdata loop_integrator_reset_i.txt i(v.xcore.xint.vloop_int)
 alter @iinject_int[acmag] = 0
 
 * reset open, current steered into the summing node
+* The supply is read from the first operating point, because v(vdd) in the
+* current AC plot is 0.
 alter vrst dc = 0
-alter vintg dc = $&v(vdd)
+alter vintg dc = $supply_volts
 op
 let amp_integrating = v(vout)
+let reset_level = v(rst)
+let steer_level = v(intg)
 echo "amp_integrating_v = $&amp_integrating"
+echo "integrating_rst_v = $&reset_level"
+echo "integrating_intg_v = $&steer_level"
 alter @v.xcore.xint.vloop_int[acmag] = 1
 ac dec 20 1 1g
 wrdata loop_integrator_v.txt v(xcore.xint.amp) v(vout)

@@ -47,6 +47,12 @@ OUTPUT_HEADROOM = 0.3
 
 
 def stability(found, supply, folder):
+    # The integrating loop gain is the hold state's unless its operating point
+    # had the reset open and the current steered into the summing node.
+    reset, steer = figures.require(found, ["integrating_rst_v", "integrating_intg_v"])
+    if not (reset < 0.1 * supply and steer > 0.9 * supply):
+        raise measure.MeasureError(f"the integrating loop ran with rst at {reset:.3g} V and intg at {steer:.3g} V")
+
     for loop, figure in LOOPS.items():
         voltages = measure.table(folder / f"loop_{loop}_v.txt", 6)
         currents = measure.table(folder / f"loop_{loop}_i.txt", 3)

@@ -49,6 +49,9 @@ def test_startup_missing_figure_fails():
 # ----------------------------------------------------------------------------
 
 
+INTEGRATING = {"integrating_rst_v": 0.0, "integrating_intg_v": 1.8}
+
+
 def write_loop(folder, loop, first, second):
     frequency = np.logspace(0, 9, 361)
     s = 2j * np.pi * frequency
@@ -67,7 +70,7 @@ def write_loop(folder, loop, first, second):
 def test_stability_known_margins(tmp_path, capsys):
     for loop in post.LOOPS:
         write_loop(tmp_path, loop, 100.0, 1e12 if loop == "gm_a" else 1e6)
-    found = {"amp_a_v": 0.6, "amp_b_v": 1.45, "gate_a_v": 0.5, "gate_b_v": 0.45}
+    found = {"amp_a_v": 0.6, "amp_b_v": 1.45, "gate_a_v": 0.5, "gate_b_v": 0.45, **INTEGRATING}
     post.stability(found, 1.8, tmp_path)
     printed = figures.parse(capsys.readouterr().out)
     assert printed["gm_a_pm_deg"] == pytest.approx(90.0, abs=0.5)
@@ -79,9 +82,9 @@ def test_stability_known_margins(tmp_path, capsys):
 def test_stability_output_margin_in_both_orders(tmp_path, capsys):
     for loop in post.LOOPS:
         write_loop(tmp_path, loop, 100.0, 1e6)
-    post.stability({"amp_a_v": 0.45, "amp_b_v": 0.9, "gate_a_v": 0.5, "gate_b_v": 0.5}, 1.8, tmp_path)
+    post.stability({"amp_a_v": 0.45, "amp_b_v": 0.9, "gate_a_v": 0.5, "gate_b_v": 0.5, **INTEGRATING}, 1.8, tmp_path)
     first = figures.parse(capsys.readouterr().out)["amp_margin_v"]
-    post.stability({"amp_a_v": 0.9, "amp_b_v": 0.45, "gate_a_v": 0.5, "gate_b_v": 0.5}, 1.8, tmp_path)
+    post.stability({"amp_a_v": 0.9, "amp_b_v": 0.45, "gate_a_v": 0.5, "gate_b_v": 0.5, **INTEGRATING}, 1.8, tmp_path)
     second = figures.parse(capsys.readouterr().out)["amp_margin_v"]
     assert first == second == pytest.approx(0.05)
 
@@ -89,7 +92,7 @@ def test_stability_output_margin_in_both_orders(tmp_path, capsys):
 def test_stability_output_ceiling_follows_the_supply(tmp_path, capsys):
     for loop in post.LOOPS:
         write_loop(tmp_path, loop, 100.0, 1e6)
-    post.stability({"amp_a_v": 1.6, "amp_b_v": 0.9, "gate_a_v": 0.5, "gate_b_v": 0.5}, 1.95, tmp_path)
+    post.stability({"amp_a_v": 1.6, "amp_b_v": 0.9, "gate_a_v": 0.5, "gate_b_v": 0.5, **INTEGRATING}, 1.95, tmp_path)
     assert figures.parse(capsys.readouterr().out)["amp_margin_v"] == pytest.approx(0.05)
 
 
@@ -98,7 +101,7 @@ def test_stability_missing_loop_fails(tmp_path):
         write_loop(tmp_path, loop, 100.0, 1e6)
     (tmp_path / "loop_reference_i.txt").unlink()
     with pytest.raises(measure.MeasureError):
-        post.stability({"amp_a_v": 0.6, "amp_b_v": 0.6, "gate_a_v": 0.5, "gate_b_v": 0.5}, 1.8, tmp_path)
+        post.stability({"amp_a_v": 0.6, "amp_b_v": 0.6, "gate_a_v": 0.5, "gate_b_v": 0.5, **INTEGRATING}, 1.8, tmp_path)
 
 
 def test_stability_garbled_loop_fails(tmp_path):
@@ -106,7 +109,7 @@ def test_stability_garbled_loop_fails(tmp_path):
         write_loop(tmp_path, loop, 100.0, 1e6)
     (tmp_path / "loop_gm_b_v.txt").write_text("1 2 3\nnot numbers\n")
     with pytest.raises(measure.MeasureError):
-        post.stability({"amp_a_v": 0.6, "amp_b_v": 0.6, "gate_a_v": 0.5, "gate_b_v": 0.5}, 1.8, tmp_path)
+        post.stability({"amp_a_v": 0.6, "amp_b_v": 0.6, "gate_a_v": 0.5, "gate_b_v": 0.5, **INTEGRATING}, 1.8, tmp_path)
 
 
 # ----------------------------------------------------------------------------
