@@ -21,8 +21,8 @@ Cvref  inn     0      2p
 * Controls, one decision every 14 us
 * ----------------------------------------------------------------------------
 
-Vaz    az      0      pulse(0 1.8 0.5u 2n 2n 1u 14u)
-Vlatch latch   0      pulse(0 1.8 12.5u 2n 2n 1u 14u)
+Vaz    az      0      pulse(0 1.8 0.5u 2n 2n 2u 14u)
+Vlatch latch   0      pulse(0 1.8 13.5u 2n 2n 0.99u 14u)
 
 * ----------------------------------------------------------------------------
 * Input, a ramp from the stored level like the integrator output
@@ -34,7 +34,7 @@ Vstepseq stepseq 0  pwl(0 0.2m 14u 0.2m 14.01u -0.2m 28u -0.2m 28.01u 0.7 42u 0.
 +                       56u -0.7 56.01u 0.2m 70u 0.2m 70.01u -0.2m 84u -0.2m 84.01u 0.7 98u 0.7
 +                       98.01u -0.7 112u -0.7 112.01u 0.2m 126u 0.2m 126.01u -0.2m 140u -0.2m
 +                       140.01u 0.7 154u 0.7 154.01u -0.7 168u -0.7)
-Vshape   shape   0  pulse(0 1 2u 10u 10n 1.99u 14u)
+Vshape   shape   0  pulse(0 1 3u 10u 10n 0.99u 14u)
 Vsel     sel     0  dc 1
 Voff     voff    0  dc 0
 Vkstep   kstep   0  dc 0

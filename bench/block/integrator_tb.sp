@@ -34,7 +34,9 @@ Rdc    iout    vout   1e15
 * ----------------------------------------------------------------------------
 
 Vrst   rst     0      dc 1.8 pulse(1.8 0 2u 2n 2n 12u 14u)
-Vintg  intg    0      dc 0   pulse(0 1.8 2u 2n 2n 10u 14u)
+* The integrator holds the released level for 1 us, as cal_fsm does while the
+* comparator ends its auto-zero.
+Vintg  intg    0      dc 0   pulse(0 1.8 3u 2n 2n 10u 14u)
 
 * ----------------------------------------------------------------------------
 * Output load
@@ -74,6 +76,13 @@ let err_high = abs(v(vout) - final_high)
 meas tran t_low  when err_low=1m  fall=last from=56u to=57.9u
 meas tran t_high when err_high=1m fall=last from=70u to=71.9u
 
+* released level from the end of auto-zero to the start of the ramp, after
+* the output saturated in each direction
+meas tran stored_high  find v(vout) at=58.5u
+meas tran started_high find v(vout) at=58.95u
+meas tran stored_low   find v(vout) at=72.5u
+meas tran started_low  find v(vout) at=72.95u
+
 let c_int_pf         = 1e12 * 0.2u * 8u * 0.5 * (1/(up_start - up_end) + 1/(down_end - down_start))
 let reset_error_mv   = 1e3 * (vout_reset - vref_reset)
 let injection_mv     = 1e3 * (vout_idle - vout_reset)
@@ -82,7 +91,9 @@ let vout_high_v      = vout_high
 let settle_low_us    = 1e6 * (t_low - 56u)
 let settle_high_us   = 1e6 * (t_high - 70u)
 let iq_ua            = -1e6 * idd_reset
+let stored_drift_mv  = 1e3 * max(abs(started_high - stored_high), abs(started_low - stored_low))
 print c_int_pf reset_error_mv injection_mv vout_low_v vout_high_v settle_low_us settle_high_us iq_ua
+print stored_drift_mv
 
 * ----------------------------------------------------------------------------
 * Loop gain, voltage then current injection
