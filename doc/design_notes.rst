@@ -193,3 +193,93 @@ at tt (1.8 V, 27 C) unless a corner is named.
    blocks: without fine_dac the points converge at once. KLU saves about a
    quarter. The trim bench runs its 128-code sweep only at the offsets that
    the fine-step rows name.
+
+5 Calibration sequence
+----------------------
+
+Every decision of cal_fsm resets the integrator for two cycles, holds the
+released level with the current steered into vref for one cycle, integrates
+for N cycles (4 coarse, 10 fine) and holds for the latch. Auto-zero runs from
+half a cycle into the reset to half a cycle after the reset opens. A
+calibration takes 7 x 8 + 7 x 14 = 154 cycles from the clock edge that takes
+cal_start to the rise of cal_done. The coarse code is final 56 cycles after
+that edge.
+
+The table below gives what each start does. Each start acts on its rising
+edge only, so a level held high starts one sequence.
+
+=================  ==========================================================
+State              Rising edge of cal_start, code_load or meas_start
+=================  ==========================================================
+Idle               Starts at once. Calibration comes first, then a code
+                   load, then a measurement, when edges arrive together.
+Calibrating        Kept and served when the calibration ends, in the same
+                   order. A second edge of the same start is merged.
+Measuring          As while calibrating.
+=================  ==========================================================
+
+code_in is captured on the code_load edge, so a load that waits for a
+sequence to end uses the code given with its edge. cal_error is asserted when
+a calibration ends with the coarse code at 0 or 127 or the fine code at 0 or
+127, and the code is kept.
+
+5.1 Stored level short of the ramp's start at slow_cold
+   Auto-zero ended half a cycle before the reset switch opened. At ss, 1.7 V,
+   -40 C the switch is about 95 kohm into 6 pF, so after the first coarse
+   ramp vout was still moving when the comparator stored it, and calibrations
+   at +16.80 to +17.10 mV dropped a coarse bit (151 to 451 uV residual).
+   Auto-zero now ends half a cycle after the reset opens, and the current
+   stays steered into vref for the whole cycle after the release. The
+   comparator then stores the level from which the ramp starts, the reset
+   switch's charge injection included, however far the reset has settled.
+   The table below gives the whole readout's move of vout - vref between
+   the end of auto-zero and 50 ns before the second decision's ramp, after
+   the first coarse ramp. The limit is 80 uV.
+
+   =========  ==========  ===========  ==========  ================
+   Corner     Offset      First ramp   Move        Residual offset
+   =========  ==========  ===========  ==========  ================
+   tt         +20 mV      0.396 V      1.4 uV      0.3 uV
+   slow_cold  +16.95 mV   0.277 V      0.9 uV      14.1 uV
+   fast_hot   +20 mV      0.442 V      1.6 uV      6.5 uV
+   =========  ==========  ===========  ==========  ================
+
+   At slow_cold vout was still 4.7 mV from vref when auto-zero ended, and
+   the decision was right. The reset switch was left at its size, because
+   its residual now moves only the level that each ramp starts from.
+
+5.2 Steering edge in every ramp
+   The steering switches inject about 0.14 mV onto vout at tt when intg
+   rises. This enters every decision and the measurement in the same way,
+   so the calibration nulls it with the offset. A stored-level check must
+   read vout before the intg edge.
+
+5.3 Fine code held at 8 during the coarse search
+   With the fine code at 64 during the coarse search, only codes 64 to 127
+   could cover the coarse remainder, and fast_hot at +11.75 mV ended at fine
+   127 with 142 uV. The fine code is now held at 8, where a higher fine code
+   moves the ramp the same way as a higher coarse code, and the fine search
+   runs over 0 to 127. The codes below 8 undo a coarse decision turned the
+   wrong way. The same case now ends at coarse 81, fine 34 and 15.6 uV.
+
+5.4 Integrating loop gain taken in the hold state
+   The stability bench set intg with ``alter vintg dc = $&v(vdd)`` after the
+   AC runs. v(vdd) then came from the AC plot and was 0 V, so the
+   integrating case ran with the current steered into vref. The supply is now
+   read from the first operating point. The bench prints the control levels
+   of the integrating point, and the post-processing rejects a run in which
+   rst is not low or intg not high.
+
+5.5 Loop gains at the calibrated codes
+   The stability bench held both codes at mid-scale. It now finds the codes
+   for its bridge offset (offset_mv, 0 mV by default) by a DC search in the
+   order of cal_fsm, with the fine code at 8 for the coarse bits. The
+   decision is the sign of the current that the chain draws from vref. At
+   +/-20 mV the search gave the codes of the transient calibration at tt,
+   slow_cold and fast_hot, or a fine code one away. The 14 operating points
+   add about 17 s to each run.
+
+5.6 Unknown-state check in Icarus
+   Icarus 13 returned 1 from ``$isunknown`` on a concatenation of known
+   outputs. The cal_fsm testbench reduces the outputs with an exclusive OR
+   and compares the result with x instead.
