@@ -211,7 +211,8 @@ with the real fine DAC at code 64, drains at 4 uA and 4 +/- 0.3 uA, and the
 summing node held at 0.9 V. Currents are referred to the input through
 35 kohm.
 
-=========================================  ==================  ==================
+=========================================  ==================  ===========
+
 Figure                                     Before              Now
 =========================================  ==================  ==================
 Supply move per 10 mV, worst corner        0.58 nA (20.3 uV)   0.131 nA (4.6 uV)
@@ -231,39 +232,129 @@ Headroom at slow_cold (ss, 1.7 V, -40 C) is 84 to 109 mV of V_DS beyond
 V_DSAT for MPO, 0.27 to 0.34 V for the output cascode and 53 to 116 mV for
 MCB. At fast_hot MPO keeps only 9 to 25 mV beyond the simulator's V_DSAT.
 
-5.1 Cascode sink out of saturation at slow_cold
+6.1 Cascode sink out of saturation at slow_cold
    The first wide-swing version kept the subtractor units at W/L = 1. Their
    V_SG of about 0.96 V at ss and -40 C put pc at 0.28 V, below what MCB
    needs above cb, and the summing current moved 2.4 nA per 10 mV. Units of
    12.65/3.16 um (W/L = 4, same area) lower V_SG by about 0.1 V.
 
-5.2 Body effect in the subtractor cascode
+6.2 Body effect in the subtractor cascode
    With their bodies on vdd, the cascodes needed about 0.05 V more V_SG than
    MPI, and MPO left saturation at fast_hot (0.19 to 0.26 nA per 10 mV). The
    cascodes now sit in wells of their own, tied to their sources.
 
-5.3 Triodes set the flicker once the mirrors grew
+6.3 Triodes set the flicker once the mirrors grew
    After the mirror units alone grew, a per-device .noise at 1 Hz put most
    of trim_core's output noise in the four triode devices, which were
    already at the kit's longest nfet_01v8_lvt (20 um). Each triode is now
    two devices in series at the same total L/W, which gives 2.5 times the
    area and moves k per code by +0.2 %.
 
-5.4 Split cascodes are not the same device
+6.4 Split cascodes are not the same device
    Splitting the 16/1 NMOS cascodes into two 8/1 halves for the array
    raised cb through the narrow-width shift, and MCB kept only 19 mV of
    margin at slow_cold (0.18 nA per 10 mV). RB was shortened from 100 um to
    83.8 um to give it back.
 
-5.5 Integer lengths in the layout script
+6.5 Integer lengths in the layout script
    Tcl divides integers as integers, so the 1 um cascodes had their gate and
    drain stubs 0.145 um apart, and LVS found out, vcas and pc shorted. The
    script converts every size to a real number.
 
-5.6 Mirror pole and the noise bench
+6.6 Mirror pole and the noise bench
    The larger gates lower mirror A's bandwidth from 4.1 MHz to 1.7 MHz at
    slow_cold (trim_core alone, current into in_trim). The noise bench refers noise to the input
    through the gain at each frequency, so the density above 1 MHz rises
    (1.76 against 0.37 uV/rtHz at 10 MHz at slow_cold, -20 mV) and the figure
    from 1 Hz reads 27.0 uV against 26.7 uV, while the figure from 1 mHz falls
    from 33.3 to 31.1 uV.
+=======
+6 Calibration sequence
+----------------------
+
+Every decision of cal_fsm resets the integrator for two cycles, holds the
+released level with the current steered into vref for one cycle, integrates
+for N cycles (4 coarse, 10 fine) and holds for the latch. Auto-zero runs from
+half a cycle into the reset to half a cycle after the reset opens. A
+calibration takes 7 x 8 + 7 x 14 = 154 cycles from the clock edge that takes
+cal_start to the rise of cal_done. The coarse code is final 56 cycles after
+that edge.
+
+The table below gives what each start does. Each start acts on its rising
+edge only, so a level held high starts one sequence.
+
+=================  ==========================================================
+State              Rising edge of cal_start, code_load or meas_start
+=================  ==========================================================
+Idle               Starts at once. Calibration comes first, then a code
+                   load, then a measurement, when edges arrive together.
+Calibrating        Kept and served when the calibration ends, in the same
+                   order. A second edge of the same start is merged.
+Measuring          As while calibrating.
+=================  ==========================================================
+
+code_in is captured on the code_load edge, so a load that waits for a
+sequence to end uses the code given with its edge. cal_error is asserted when
+a calibration ends with the coarse code at 0 or 127 or the fine code at 0 or
+127, and the code is kept.
+
+6.1 Stored level short of the ramp's start at slow_cold
+   Auto-zero ended half a cycle before the reset switch opened. At ss, 1.7 V,
+   -40 C the switch is about 95 kohm into 6 pF, so after the first coarse
+   ramp vout was still moving when the comparator stored it, and calibrations
+   at +16.80 to +17.10 mV dropped a coarse bit (151 to 451 uV residual).
+   Auto-zero now ends half a cycle after the reset opens, and the current
+   stays steered into vref for the whole cycle after the release. The
+   comparator then stores the level from which the ramp starts, the reset
+   switch's charge injection included, however far the reset has settled.
+   The table below gives the whole readout's move of vout - vref between
+   the end of auto-zero and 50 ns before the second decision's ramp, after
+   the first coarse ramp. The limit is 80 uV.
+
+   =========  ==========  ===========  ==========  ================
+   Corner     Offset      First ramp   Move        Residual offset
+   =========  ==========  ===========  ==========  ================
+   tt         +20 mV      0.396 V      1.4 uV      0.3 uV
+   slow_cold  +16.95 mV   0.277 V      0.9 uV      14.1 uV
+   fast_hot   +20 mV      0.442 V      1.6 uV      6.5 uV
+   =========  ==========  ===========  ==========  ================
+
+   At slow_cold vout was still 4.7 mV from vref when auto-zero ended, and
+   the decision was right. The reset switch was left at its size, because
+   its residual now moves only the level that each ramp starts from.
+
+6.2 Steering edge in every ramp
+   The steering switches inject about 0.14 mV onto vout at tt when intg
+   rises. This enters every decision and the measurement in the same way,
+   so the calibration nulls it with the offset. A stored-level check must
+   read vout before the intg edge.
+
+6.3 Fine code held at 8 during the coarse search
+   With the fine code at 64 during the coarse search, only codes 64 to 127
+   could cover the coarse remainder, and fast_hot at +11.75 mV ended at fine
+   127 with 142 uV. The fine code is now held at 8, where a higher fine code
+   moves the ramp the same way as a higher coarse code, and the fine search
+   runs over 0 to 127. The codes below 8 undo a coarse decision turned the
+   wrong way. The same case now ends at coarse 81, fine 34 and 15.6 uV.
+
+6.4 Integrating loop gain taken in the hold state
+   The stability bench set intg with ``alter vintg dc = $&v(vdd)`` after the
+   AC runs. v(vdd) then came from the AC plot and was 0 V, so the
+   integrating case ran with the current steered into vref. The supply is now
+   read from the first operating point. The bench prints the control levels
+   of the integrating point, and the post-processing rejects a run in which
+   rst is not low or intg not high.
+
+6.5 Loop gains at the calibrated codes
+   The stability bench held both codes at mid-scale. It now finds the codes
+   for its bridge offset (offset_mv, 0 mV by default) by a DC search in the
+   order of cal_fsm, with the fine code at 8 for the coarse bits. The
+   decision is the sign of the current that the chain draws from vref. At
+   +/-20 mV the search gave the codes of the transient calibration at tt,
+   slow_cold and fast_hot, or a fine code one away. The 14 operating points
+   add about 17 s to each run.
+
+6.6 Unknown-state check in Icarus
+   Icarus 13 returned 1 from ``$isunknown`` on a concatenation of known
+   outputs. The cal_fsm testbench reduces the outputs with an exclusive OR
+   and compares the result with x instead.
