@@ -211,8 +211,7 @@ with the real fine DAC at code 64, drains at 4 uA and 4 +/- 0.3 uA, and the
 summing node held at 0.9 V. Currents are referred to the input through
 35 kohm.
 
-=========================================  ==================  ===========
-
+=========================================  ==================  ==================
 Figure                                     Before              Now
 =========================================  ==================  ==================
 Supply move per 10 mV, worst corner        0.58 nA (20.3 uV)   0.131 nA (4.6 uV)
@@ -232,43 +231,44 @@ Headroom at slow_cold (ss, 1.7 V, -40 C) is 84 to 109 mV of V_DS beyond
 V_DSAT for MPO, 0.27 to 0.34 V for the output cascode and 53 to 116 mV for
 MCB. At fast_hot MPO keeps only 9 to 25 mV beyond the simulator's V_DSAT.
 
-6.1 Cascode sink out of saturation at slow_cold
+5.1 Cascode sink out of saturation at slow_cold
    The first wide-swing version kept the subtractor units at W/L = 1. Their
    V_SG of about 0.96 V at ss and -40 C put pc at 0.28 V, below what MCB
    needs above cb, and the summing current moved 2.4 nA per 10 mV. Units of
    12.65/3.16 um (W/L = 4, same area) lower V_SG by about 0.1 V.
 
-6.2 Body effect in the subtractor cascode
+5.2 Body effect in the subtractor cascode
    With their bodies on vdd, the cascodes needed about 0.05 V more V_SG than
    MPI, and MPO left saturation at fast_hot (0.19 to 0.26 nA per 10 mV). The
    cascodes now sit in wells of their own, tied to their sources.
 
-6.3 Triodes set the flicker once the mirrors grew
+5.3 Triodes set the flicker once the mirrors grew
    After the mirror units alone grew, a per-device .noise at 1 Hz put most
    of trim_core's output noise in the four triode devices, which were
    already at the kit's longest nfet_01v8_lvt (20 um). Each triode is now
    two devices in series at the same total L/W, which gives 2.5 times the
    area and moves k per code by +0.2 %.
 
-6.4 Split cascodes are not the same device
+5.4 Split cascodes are not the same device
    Splitting the 16/1 NMOS cascodes into two 8/1 halves for the array
    raised cb through the narrow-width shift, and MCB kept only 19 mV of
    margin at slow_cold (0.18 nA per 10 mV). RB was shortened from 100 um to
    83.8 um to give it back.
 
-6.5 Integer lengths in the layout script
+5.5 Integer lengths in the layout script
    Tcl divides integers as integers, so the 1 um cascodes had their gate and
    drain stubs 0.145 um apart, and LVS found out, vcas and pc shorted. The
    script converts every size to a real number.
 
-6.6 Mirror pole and the noise bench
+5.6 Mirror pole and the noise bench
    The larger gates lower mirror A's bandwidth from 4.1 MHz to 1.7 MHz at
    slow_cold (trim_core alone, current into in_trim). The noise bench refers noise to the input
    through the gain at each frequency, so the density above 1 MHz rises
    (1.76 against 0.37 uV/rtHz at 10 MHz at slow_cold, -20 mV) and the figure
    from 1 Hz reads 27.0 uV against 26.7 uV, while the figure from 1 mHz falls
    from 33.3 to 31.1 uV.
-=======
+
+
 6 Calibration sequence
 ----------------------
 
