@@ -21,7 +21,7 @@ vcal     cal_drive   0 pwl(0 0 1.2u 0 1.205u {vdd} 2.2u {vdd} 2.205u 0)
 vmeas    meas_drive  0 pwl(0 0 {meas_at} 0 {meas_at + 5n} {vdd} {meas_at + 1u} {vdd} {meas_at + 1.005u} 0)
 vload    load_drive  0 0
 vsignal  inp inp_bridge 0
-.param meas_at = 142.2u
+.param meas_at = 156.2u
 .run
 
 .control

@@ -17,6 +17,8 @@ from rembric import figures, measure
 ROOT = Path(__file__).resolve().parent.parent
 WINDOW = 10e-6
 FINE_CODES = 128
+# cal_fsm holds the fine code here during the coarse search
+FINE_HOLD = 8
 LINEARITY_POINTS = np.linspace(-5e-3, 5e-3, 11)
 COVERAGE_TOTALS = {0: (-60e-3, -10e-3), 127: (10e-3, 60e-3)}
 COVERAGE_STEP = 5e-3
@@ -91,7 +93,7 @@ def control(kind, offset_mv):
     lines = ["set num_threads=1", *(["option klu"] if kind != "noise" else []), "op", "setplot const"]
     lines += [f"let {name} = 0" for name in ("code", "weight", "trial", "current", "coarse", "fine")]
     if kind != "trim" or fine_sweep_wanted(kind, offset_mv):
-        lines += search("coarse") + search("fine")
+        lines += set_code("fine", FINE_HOLD) + search("coarse") + search("fine")
     lines += sweep("gm", "vsignal", -0.5e-3, 0.5e-3, 0.5e-3)
 
     if kind == "trim":

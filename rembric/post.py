@@ -19,7 +19,7 @@ BITS = [f"bit{index}_v" for index in range(13, -1, -1)]
 
 def calibrate(found, supply):
     names = ["level_zero_v", "hold_zero_v", "level_step_v", "hold_step_v", "step_mv",
-             "cal_start_s", "cal_done_s", "error_v", *BITS]
+             "cal_start_s", "cal_done_s", "error_v", "stored_v", "ramp_start_v", *BITS]
     values = dict(zip(names, figures.require(found, names)))
     offset, gain = measure.offset_and_gain(values["level_zero_v"], values["hold_zero_v"],
                                            values["level_step_v"], values["hold_step_v"],
@@ -32,6 +32,7 @@ def calibrate(found, supply):
     figures.emit("coarse_code", code >> 7)
     figures.emit("fine_code", code & 127)
     figures.emit("cal_error", float(values["error_v"] > 0.5 * supply))
+    figures.emit("stored_error_mv", 1e3 * abs(values["ramp_start_v"] - values["stored_v"]))
 
 
 # ----------------------------------------------------------------------------

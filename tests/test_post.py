@@ -37,6 +37,7 @@ def test_calibrate_known_case(capsys):
     assert printed["coarse_code"] == 85
     assert printed["fine_code"] == 65
     assert printed["cal_error"] == 0
+    assert printed["stored_error_mv"] == pytest.approx(0.030, rel=1e-6)
 
 
 def test_calibrate_missing_figure_fails(capsys, tmp_path):
@@ -75,6 +76,8 @@ def test_calibrate_divides_by_the_measured_gain(capsys):
     assert printed["coarse_code"] == 95
     assert printed["fine_code"] == 127
     assert printed["cal_error"] == 1
+    # The ramp starts 0.06 mV below the stored level, read as a magnitude.
+    assert printed["stored_error_mv"] == pytest.approx(0.060, rel=1e-6)
 
 
 # ----------------------------------------------------------------------------
