@@ -88,5 +88,9 @@ signoff: all
 
 check: test signoff
 
+# Corner crossings, outside CI. Known misses are recorded in the design notes.
+crossings: all
+	signoff run signoff/crossings/crossings.toml
+
 clean:
 	rm -rf build
