@@ -17,6 +17,29 @@ from rembric import figures, measure
 ROOT = Path(__file__).resolve().parent.parent
 WINDOW = 10e-6
 FINE_CODES = 128
+FINE_SEGMENT = 8
+
+# The fine DAC has three binary bits and fifteen thermometer segments of 8
+# units. A carry into a segment switches 8 units in and 7 out, so all 15
+# carries are measured. A step inside a segment switches only the binary
+# units, the same devices in every segment, so each kind of ordinary step
+# carries the same mismatch in every segment, and its nominal size, k per code
+# times I0 - I_R, falls steadily with code (17.85 to 17.48 uV from code 0 to
+# 127 at tt and +20 mV). The first segment therefore holds the largest step of
+# each kind. The last step, 126 to 127, switches the same unit as 0 to 1 and
+# checks that the fall holds.
+FINE_RANGES = ([(0, FINE_SEGMENT)]
+               + [(FINE_SEGMENT * segment - 1, FINE_SEGMENT * segment) for segment in range(2, 16)]
+               + [(FINE_CODES - 2, FINE_CODES - 1)])
+
+# The fine steps depend on I0 - I_R, which the bridge sets, and not on the
+# coarse code, so the trim bench holds the coarse code that cancels the
+# bridge offset at the nominal step instead of searching for it.
+COARSE_STEP_MV = 0.5625
+
+# The coarse units that are switched away are dumped into vref, so the
+# current that the chain sends into vref is vref's less the dump's.
+CHAIN_CURRENT = "i(vvref) - i(v.xcore.vcoarse_dump)"
 LINEARITY_POINTS = np.linspace(-5e-3, 5e-3, 11)
 COVERAGE_TOTALS = {0: (-60e-3, -10e-3), 127: (10e-3, 60e-3)}
 COVERAGE_STEP = 5e-3
@@ -56,7 +79,7 @@ def search(name):
         "let const.trial = code + weight",
         *set_code(name, "$&trial"),
         "op",
-        "let const.current = i(vvref)",
+        f"let const.current = {CHAIN_CURRENT}",
         "if current < 0",
         "let const.code = trial",
         "end",
@@ -69,30 +92,40 @@ def search(name):
 
 
 def sweep(name, source, start, stop, step):
-    return [f"dc {source} {start} {stop} {step}", f"wrdata {name}.txt i(vvref)"]
+    return [f"dc {source} {start} {stop} {step}", f"let chain_current = {CHAIN_CURRENT}",
+            f"wrdata {name}.txt chain_current"]
 
 
 def fine_sweep_wanted(kind, offset_mv):
-    """The fine sweep is the slow part of trim, and only the fine-step rows,
-    which name a bridge offset, read it. The coverage rows run at zero offset."""
+    """Only the fine-step rows, which name a bridge offset, read the fine
+    steps, and only the coverage rows, which run at zero offset, read the
+    coverage, so each trim run makes one of the two."""
     return kind == "trim" and offset_mv != 0
+
+
+def held_coarse(offset_mv):
+    return int(min(127, max(0, round(64 + offset_mv / COARSE_STEP_MV))))
 
 
 def control(kind, offset_mv):
     # KLU speeds up the operating points but breaks .noise.
     lines = ["set num_threads=1", *(["option klu"] if kind != "noise" else []), "op", "setplot const"]
     lines += [f"let {name} = 0" for name in ("code", "weight", "trial", "current", "coarse", "fine")]
-    if kind != "trim" or fine_sweep_wanted(kind, offset_mv):
+    if kind != "trim":
         lines += search("coarse") + search("fine")
+    elif fine_sweep_wanted(kind, offset_mv):
+        lines += set_code("coarse", held_coarse(offset_mv))
     lines += sweep("gm", "vsignal", -0.5e-3, 0.5e-3, 0.5e-3)
 
     if kind == "trim":
         if fine_sweep_wanted(kind, offset_mv):
-            lines += sweep("fine", "vfine_code", 0, FINE_CODES - 1, 1)
-        for end in (0, 127):
-            lines += set_code("coarse", end) + set_code("fine", 64)
-            low, high = (total - offset_mv * 1e-3 for total in COVERAGE_TOTALS[end])
-            lines += sweep(f"coarse{end}", "vsignal", f"{low:.6g}", f"{high:.6g}", f"{COVERAGE_STEP:.6g}")
+            for start, stop in FINE_RANGES:
+                lines += sweep(f"fine{start}", "vfine_code", start, stop, 1)
+        else:
+            for end in (0, 127):
+                lines += set_code("coarse", end) + set_code("fine", 64)
+                low, high = (total - offset_mv * 1e-3 for total in COVERAGE_TOTALS[end])
+                lines += sweep(f"coarse{end}", "vsignal", f"{low:.6g}", f"{high:.6g}", f"{COVERAGE_STEP:.6g}")
 
     elif kind == "linearity":
         lines += sweep("linear", "vsignal", LINEARITY_POINTS[0], LINEARITY_POINTS[-1],
@@ -139,10 +172,27 @@ def transconductance(folder):
 
 
 def fine_currents(folder):
-    values = table(folder, "fine", 2)
-    if values.shape[0] != FINE_CODES or not np.allclose(values[:, 0], np.arange(FINE_CODES)):
-        raise measure.MeasureError(f"the fine sweep has {values.shape[0]} of {FINE_CODES} codes")
-    return values[:, 1]
+    """Chain current by fine code, from the sweeps over FINE_RANGES."""
+    currents = {}
+    for start, stop in FINE_RANGES:
+        values = table(folder, f"fine{start}", 2)
+        codes = np.arange(start, stop + 1)
+        if values.shape[0] != codes.size or not np.allclose(values[:, 0], codes):
+            raise measure.MeasureError(f"the fine sweep from code {start} has {values.shape[0]} of {codes.size} codes")
+        currents.update(zip(codes.tolist(), values[:, 1]))
+    return currents
+
+
+def fine_steps(currents):
+    """Current steps between adjacent measured codes, by lower code. The first
+    segment must bound the ordinary steps, so the last step may not exceed
+    the first, which switches the same unit."""
+    steps = {code: currents[code + 1] - currents[code] for code in sorted(currents) if code + 1 in currents}
+    first, last = steps[0], steps[FINE_CODES - 2]
+    if abs(last) > abs(first) * (1 + 1e-3):
+        raise measure.MeasureError(f"the fine step grows from {first:.4g} A at code 0 to {last:.4g} A at code 126, "
+                                   "so the first segment no longer bounds the ordinary steps")
+    return steps
 
 
 def null_of(folder, name, offset_mv):
@@ -159,21 +209,22 @@ def null_of(folder, name, offset_mv):
 
 def trim_figures(folder, offset_mv):
     gm = transconductance(folder)
-    positive = 1e3 * null_of(folder, "coarse127", offset_mv)
-    negative = -1e3 * null_of(folder, "coarse0", offset_mv)
-    result = {
-        "gm_us": 1e6 * gm,
-        "coverage_pos_mv": positive,
-        "coverage_neg_mv": negative,
-        "coverage_mv": min(positive, negative),
-    }
+    result = {"gm_us": 1e6 * gm}
     if fine_sweep_wanted("trim", offset_mv):
         currents = fine_currents(folder)
-        steps = np.diff(currents) / gm
+        steps = np.array(list(fine_steps(currents).values())) / gm
         result |= {
             "fine_step_uv": 1e6 * np.max(np.abs(steps)),
             "fine_step_min_uv": 1e6 * np.min(steps),
-            "fine_span_uv": 1e6 * (currents[-1] - currents[0]) / gm,
+            "fine_span_uv": 1e6 * (currents[FINE_CODES - 1] - currents[0]) / gm,
+        }
+    else:
+        positive = 1e3 * null_of(folder, "coarse127", offset_mv)
+        negative = -1e3 * null_of(folder, "coarse0", offset_mv)
+        result |= {
+            "coverage_pos_mv": positive,
+            "coverage_neg_mv": negative,
+            "coverage_mv": min(positive, negative),
         }
     return result
 
@@ -232,7 +283,7 @@ def main(argv=None):
 
     try:
         found = figures.parse(run.stdout)
-        if arguments.kind != "trim" or fine_sweep_wanted(arguments.kind, offset_mv):
+        if arguments.kind != "trim":
             for name in ("coarse_code", "fine_code"):
                 figures.emit(name, figures.require(found, [name])[0])
         if arguments.kind == "trim":

@@ -24,7 +24,10 @@ xreference vdd vss i0_ref fine_ref coarse_ref ib_fcr dac_reference
 xgm     vdd vss inp inn da db i0_ref ib_fca ib_fcb ib_fol transconductor
 xtrim   vdd vss da db iout vg_trim_in vg_trim_out vg_mid vcas trim_core
 xfine   vdd vss f0 f1 f2 f3 f4 f5 f6 fine_ref vg_trim_in vg_trim_out vg_mid vcas fine_dac
-xcoarse vdd vss c0 c1 c2 c3 c4 c5 c6 coarse_ref iout coarse_dac
+xcoarse vdd vss c0 c1 c2 c3 c4 c5 c6 coarse_ref iout coarse_dump coarse_dac
+* 0 V probe on the coarse dump, so that a bench reading vref's current can
+* leave the dumped units out
+vcoarse_dump coarse_dump vref 0
 xint    vdd vss iout vref vout rst intg ib_int integrator
 xcmp    vdd vss vout vref az latch cmp ib_cmp comparator
 

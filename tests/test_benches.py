@@ -149,10 +149,17 @@ def test_supply_step_missing_figure_fails():
 GM = 28e-6
 
 
+def write_fine(folder, currents):
+    for start, stop in chain.FINE_RANGES:
+        codes = np.arange(start, stop + 1)
+        np.savetxt(folder / f"fine{start}.txt", np.column_stack([codes, currents[codes]]))
+
+
 def write_chain(folder, offset_mv=20.0, step=0.5e-9, null_pos=35e-3, null_neg=-37e-3):
     np.savetxt(folder / "gm.txt", np.column_stack([[-0.5e-3, 0.0, 0.5e-3], [GM * 0.5e-3, 0.0, -GM * 0.5e-3]]))
-    codes = np.arange(chain.FINE_CODES)
-    np.savetxt(folder / "fine.txt", np.column_stack([codes, step * (codes - 64)]))
+    if offset_mv != 0:
+        write_fine(folder, step * (np.arange(chain.FINE_CODES) - 64))
+        return
     for end, null in ((127, null_pos), (0, null_neg)):
         low, high = (total - offset_mv * 1e-3 for total in chain.COVERAGE_TOTALS[end])
         signals = np.arange(low, high + chain.COVERAGE_STEP / 2, chain.COVERAGE_STEP)
@@ -164,38 +171,77 @@ def test_trim_known_answer(tmp_path):
     write_chain(tmp_path)
     result = chain.trim_figures(tmp_path, 20.0)
     assert result["gm_us"] == pytest.approx(28.0, rel=1e-6)
-    assert result["fine_step_uv"] == pytest.approx(0.5e-9 / GM * 1e6, rel=1e-6)
+    assert result["fine_step_uv"] == pytest.approx(17.857143, rel=1e-6)
+    assert result["fine_span_uv"] == pytest.approx(2267.857, rel=1e-6)
+    assert "coverage_mv" not in result
+
+
+def test_trim_coverage_known_answer(tmp_path):
+    write_chain(tmp_path, offset_mv=0.0)
+    result = chain.trim_figures(tmp_path, 0.0)
     assert result["coverage_pos_mv"] == pytest.approx(35.0, rel=1e-6)
     assert result["coverage_neg_mv"] == pytest.approx(37.0, rel=1e-6)
     assert result["coverage_mv"] == pytest.approx(35.0, rel=1e-6)
+    assert "fine_step_uv" not in result
 
 
 def test_trim_coverage_picks_the_smaller_in_both_orders(tmp_path):
-    write_chain(tmp_path, null_pos=37e-3, null_neg=-35e-3)
-    assert chain.trim_figures(tmp_path, 20.0)["coverage_mv"] == pytest.approx(35.0, rel=1e-6)
+    write_chain(tmp_path, offset_mv=0.0, null_pos=37e-3, null_neg=-35e-3)
+    assert chain.trim_figures(tmp_path, 0.0)["coverage_mv"] == pytest.approx(35.0, rel=1e-6)
+
+
+def test_trim_fine_ranges_hold_every_carry_and_the_first_segment():
+    measured = {code for start, stop in chain.FINE_RANGES for code in range(start, stop + 1)}
+    carries = {code for code in range(chain.FINE_CODES - 1) if (code + 1) % 8 == 0}
+    assert all(code in measured and code + 1 in measured for code in carries)
+    assert set(range(9)) <= measured and {126, 127} <= measured
+    assert len(measured) == 39
 
 
 def test_trim_fine_step_is_the_largest_magnitude(tmp_path):
     write_chain(tmp_path)
-    codes = np.arange(chain.FINE_CODES)
-    currents = 0.5e-9 * (codes - 64)
+    currents = 0.5e-9 * (np.arange(chain.FINE_CODES) - 64)
     currents[80:] -= 1.6e-9
-    np.savetxt(tmp_path / "fine.txt", np.column_stack([codes, currents]))
+    write_fine(tmp_path, currents)
     result = chain.trim_figures(tmp_path, 20.0)
-    assert result["fine_step_uv"] == pytest.approx(1.1e-9 / GM * 1e6, rel=1e-6)
-    assert result["fine_step_min_uv"] == pytest.approx(-1.1e-9 / GM * 1e6, rel=1e-6)
+    assert result["fine_step_uv"] == pytest.approx(39.285714, rel=1e-6)
+    assert result["fine_step_min_uv"] == pytest.approx(-39.285714, rel=1e-6)
+
+
+def test_trim_fine_step_takes_the_largest_carry_in_both_orders(tmp_path):
+    write_chain(tmp_path)
+    for first, second in ((16, 104), (104, 16)):
+        currents = 0.5e-9 * (np.arange(chain.FINE_CODES) - 64)
+        currents[first:] += 0.2e-9
+        currents[second:] += 0.1e-9
+        write_fine(tmp_path, currents)
+        assert chain.trim_figures(tmp_path, 20.0)["fine_step_uv"] == pytest.approx(25.0, rel=1e-6)
+
+
+def test_trim_fine_step_growing_with_code_fails(tmp_path):
+    write_chain(tmp_path)
+    codes = np.arange(chain.FINE_CODES)
+    write_fine(tmp_path, 0.5e-9 * codes + 1e-12 * codes ** 2)
+    with pytest.raises(measure.MeasureError):
+        chain.trim_figures(tmp_path, 20.0)
 
 
 def test_trim_at_zero_offset_reads_coverage_only(tmp_path):
     write_chain(tmp_path, offset_mv=0.0)
-    (tmp_path / "fine.txt").unlink()
     result = chain.trim_figures(tmp_path, 0.0)
     assert "fine_step_uv" not in result and result["coverage_mv"] == pytest.approx(35.0, rel=1e-6)
 
 
 def test_trim_short_fine_sweep_fails(tmp_path):
     write_chain(tmp_path)
-    np.savetxt(tmp_path / "fine.txt", np.column_stack([np.arange(100), np.zeros(100)]))
+    np.savetxt(tmp_path / "fine15.txt", np.column_stack([[15], [0.0]]))
+    with pytest.raises(measure.MeasureError):
+        chain.trim_figures(tmp_path, 20.0)
+
+
+def test_trim_missing_fine_sweep_fails(tmp_path):
+    write_chain(tmp_path)
+    (tmp_path / "fine63.txt").unlink()
     with pytest.raises(measure.MeasureError):
         chain.trim_figures(tmp_path, 20.0)
 
@@ -205,6 +251,14 @@ def test_trim_wrong_gm_sign_fails(tmp_path):
     np.savetxt(tmp_path / "gm.txt", np.column_stack([[-0.5e-3, 0.0, 0.5e-3], [-1e-8, 0.0, 1e-8]]))
     with pytest.raises(measure.MeasureError):
         chain.trim_figures(tmp_path, 20.0)
+
+
+def test_trim_holds_the_coarse_code_for_the_offset():
+    assert chain.held_coarse(20.0) == 100
+    assert chain.held_coarse(-20.0) == 28
+    assert chain.held_coarse(45.0) == 127
+    assert "alter vcoarse_code dc = 28" in chain.control("trim", -20.0)
+    assert "dc vfine_code" not in chain.control("trim", 0.0)
 
 
 def test_linearity_known_bow(tmp_path):
