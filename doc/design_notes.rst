@@ -94,6 +94,73 @@ at tt (1.8 V, 27 C) unless a corner is named.
    cost the op-amp its gain below a 0.4 V output (44.8 dB at 0.3 V), so the
    project's output-margin row now measures from 0.4 V.
 
+2.6 Coarse units leaking when switched off
+   The first coarse DAC cut its units off with V_GS = 0, and at ff, 1.7 V,
+   85 C the off units leaked 35 nA at code 99, so three major steps exceeded
+   the usable fine span and the 31 to 32 step went negative. Its carries also
+   added the errors of up to 63 units. The coarse DAC now steers each unit
+   between the summing node and a dump node that the readout ties to vref,
+   so no unit is ever off. It is a unipolar DAC of 127 units of 15.6 nA
+   (pfet_01v8 1/20) with a fixed sink of 64 units, so code 64 gives zero.
+   Bits 0 to 3 are binary and bits 4 to 6 drive seven segments of 16 units
+   through a static CMOS decoder in the leaf. A carry now adds at most 31
+   unit errors (about 1.9 % each), 0.11 LSB sigma.
+
+2.7 Fine DAC carries
+   The binary fine DAC of 4.4 % units summed up to 127 unit errors at its
+   63 to 64 carry. It now has three binary bits and fifteen thermometer
+   segments of 8 units (bits 3 to 6), and every unit enters the same leg of
+   the gate ladder, so the worst carry switches 8 units in and 7 out. The
+   units are pfet_01v8 2/20 at 15.6 nA, whose mismatch coefficient is about
+   half that of pfet_01v8_lvt, for about 1.5 % sigma and 0.06 LSB sigma at a
+   carry. Each leg is four 963 ohm units, so a code still moves each gate by
+   60 uV.
+
+2.8 Balance code of the trim mirrors
+   Mirror B's triode gates sat at the mid-scale level, while calibrations
+   that hold the fine code at 8 during the coarse search end between codes 8
+   and about 44. Nine units through eight legs now raise the input gate, so
+   the two gates of mirror A meet at code 27.5, and mirror B's gates sit at
+   that level (12 units through eight legs).
+
+2.9 Multi-finger DAC units
+   Each segment is one device of 8 or 16 fingers of the unit width, so that
+   its mismatch is that of its units and the netlist stays short. A copy of
+   the fine DAC with every unit as its own instance made each chain point
+   60 % slower, and a 1 um wide pfet_01v8 instance carried 2.7 times the
+   current per width of an 8 um one. Such devices need ngspice's hsa
+   compatibility mode, which signoff sets, so the block bench of the trim
+   side is run with it too. The kit scales its corner shift of V_T with the
+   total width, so at ss the segments carry a few percent more per unit than
+   the binary bits, and the carries read 19.1 uV against 18.1 uV for the
+   0 to 1 step at slow_cold and +20 mV.
+
+2.10 Reference copies moving with vdd
+   The NMOS copies of I_ref had their drains at the DAC and I0 diodes, which
+   follow vdd, and drifted 0.5 % from 1.7 to 1.95 V. Every copy, and the
+   PMOS copy MPC, now has a wide-swing cascode, and the diodes that they copy
+   have the same cascode, so that diode and copy see the same drain voltage.
+   Cascoding only the copies left them at 0.15 V, in the knee, where a few
+   mV of cascode source shift gave 90 ppm per 10 mV. The NMOS cascode
+   sources are at 0.45 V now. A first bias that took the PMOS cascode's
+   current from nd alone never started at ss, 1.7 V, -40 C, because the
+   cascodes blocked the current that would have biased them. A 1.2 Mohm leak
+   from vcp now turns them on first. The copies now drift 0.031 % from 1.7
+   to 1.95 V.
+
+2.11 Coarse dump and the chain benches
+   The chain benches read the current that the readout sends into vref,
+   which now also carries the dumped coarse units, so the coarse search saw
+   a constant current. A 0 V probe on the dump in the readout lets the trim
+   bench and the searches take the dump out.
+
+2.12 Trim bench time
+   With the new DACs every chain point takes about 2.5 s, all of it gmin
+   stepping. The trim bench now measures the 15 carries, the first segment
+   and the last step, 39 codes, and holds the coarse code that cancels the
+   bridge offset instead of searching for it, because the fine step depends
+   on I0 - I_R alone. The coverage runs at zero offset make no fine sweep.
+
 3 Integrator side
 -----------------
 

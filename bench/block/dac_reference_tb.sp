@@ -23,8 +23,8 @@ vsense_i0     vdd  ld_i0     0
 vsense_fine   vdd  ld_fine   0
 vsense_coarse vdd  ld_coarse 0
 xload_i0      i0_ref     i0_ref     ld_i0     ld_i0     sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_fine    fine_ref   fine_ref   ld_fine   ld_fine   sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_coarse  coarse_ref coarse_ref ld_coarse ld_coarse sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_fine    fine_ref   fine_ref   ld_fine   ld_fine   sky130_fd_pr__pfet_01v8 W=128 L=20 nf=64 ad=18.56 as=19.14 pd=164.48 ps=167.06
+xload_coarse  coarse_ref coarse_ref ld_coarse ld_coarse sky130_fd_pr__pfet_01v8 W=64 L=20 nf=64 ad=9.28 as=9.57 pd=101.92 ps=104.49
 
 * Current injection for the double-injection loop gain
 iinj      0 xdut.vgate  dc 0 ac 0

@@ -4,6 +4,10 @@ trim side block bench
 * Fine and coarse trim currents into the summing node
 * ============================================================================
 
+* The DAC units are multi-finger devices, which need ngspice's hsa
+* compatibility mode as signoff sets it: run with SPICE_USERINIT_DIR at a
+* folder whose .spiceinit holds set ngbehavior=hsa.
+
 .include build/models/tt.spice
 .include build/netlist/trim_core.spice
 .include build/netlist/fine_dac.spice
@@ -20,7 +24,7 @@ trim side block bench
 
 Xcore   vdd_core   0 in_fix in_trim out_core vg_trim_in vg_trim_out vg_mid vcas trim_core
 Xfine   vdd_fine   0 f0 f1 f2 f3 f4 f5 f6 fine_ref vg_trim_in vg_trim_out vg_mid vcas fine_dac
-Xcoarse vdd_coarse 0 c0 c1 c2 c3 c4 c5 c6 coarse_ref out_coarse coarse_dac
+Xcoarse vdd_coarse 0 c0 c1 c2 c3 c4 c5 c6 coarse_ref out_coarse dump_coarse coarse_dac
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -46,6 +50,7 @@ Icoarse coarse_ref 0 {iref}
 
 Vsum_core   out_core   0 {vsum}
 Vsum_coarse out_coarse 0 {vsum}
+Vdump       dump_coarse 0 {vsum}
 
 * ----------------------------------------------------------------------------
 * Codes
@@ -242,6 +247,7 @@ while level < 2
   let vout = 0.85 + 0.1 * level
   alter vsum_core   dc = $&vout
   alter vsum_coarse dc = $&vout
+  alter vdump       dc = $&vout
   let code = 0
   while code < 2
     let bit = 0
