@@ -100,8 +100,9 @@ at tt (1.8 V, 27 C) unless a corner is named.
    the usable fine span and the 31 to 32 step went negative. Its carries also
    added the errors of up to 63 units. The coarse DAC now steers each unit
    between the summing node and a dump node that the readout ties to vref,
-   so no unit is ever off. It is a unipolar DAC of 127 units of 15.6 nA
-   (pfet_01v8 1/20) with a fixed sink of 64 units, so code 64 gives zero.
+   so no unit is ever off. It is a unipolar DAC of 127 units of 16.1 nA
+   (pfet_01v8 1/20, a diode of 62 units on the 1 uA reference) with a fixed
+   sink of 64 units, so code 64 gives zero.
    Bits 0 to 3 are binary and bits 4 to 6 drive seven segments of 16 units
    through a static CMOS decoder in the leaf. A carry now adds at most 31
    unit errors (about 1.9 % each), 0.11 LSB sigma.

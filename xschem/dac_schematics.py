@@ -177,9 +177,9 @@ def coarse():
     model, unit_width, length = COARSE_UNIT
     switch, switch_width, switch_length = COARSE_SWITCH
 
-    sheet.row("unit 15.6 nA, pfet_01v8 1/20 for its matching and a small drain-voltage effect")
-    sheet.mos(model, "MREF", "coarse_ref", "coarse_ref", "vdd", "vdd", 64 * unit_width, length, 64,
-              note="reference diode, 64 units, 1 uA")
+    sheet.row("unit 16.1 nA, pfet_01v8 1/20 for its matching and a small drain-voltage effect")
+    sheet.mos(model, "MREF", "coarse_ref", "coarse_ref", "vdd", "vdd", 62 * unit_width, length, 62,
+              note="reference diode, 62 units for 1 uA, so a step is 0.56 mV at the input")
 
     sheet.row("binary bits 0 to 3, steered between out (bit set) and dump, never switched off")
     for bit in range(4):
@@ -201,7 +201,7 @@ def coarse():
 
     sheet.row("fixed sink of 64 units, so code 64 gives zero; its copy sees the same drain-voltage effect as the units")
     sheet.mos(model, "MSC", "sink_ref", "coarse_ref", "vdd", "vdd", 64 * unit_width, length, 64,
-              note="64 units into the sink diode")
+              note="64 units into the sink diode, 1.03 uA")
     sheet.mos("nfet_01v8", "MSD", "sink_ref", "sink_ref", "vss", "vss", 1, 16,
               note="sink diode, strong inversion for low noise")
     sheet.mos("nfet_01v8", "MSS", "out", "sink_ref", "vss", "vss", 1, 16, note="sink, 1 uA")
