@@ -156,11 +156,15 @@ at tt (1.8 V, 27 C) unless a corner is named.
    bench and the searches take the dump out.
 
 2.12 Trim bench time
-   With the new DACs every chain point takes about 2.5 s, all of it gmin
-   stepping. The trim bench now measures the 15 carries, the first segment
-   and the last step, 39 codes, and holds the coarse code that cancels the
-   bridge offset instead of searching for it, because the fine step depends
-   on I0 - I_R alone. The coverage runs at zero offset make no fine sweep.
+   With the new DACs every chain point takes 3 to 4 s, all of it gmin
+   stepping, even when the code does not change between points. The trim
+   bench now measures the 15 carries, codes 3 to 8 (every kind of step
+   inside a segment) and the step 120 to 121, 35 codes, and holds the coarse
+   code that cancels the bridge offset instead of searching for it, because
+   the fine step depends on I0 - I_R alone. A run at +20 mV takes 132 s on
+   one thread against about 5 minutes before. The coverage runs at zero
+   offset make no fine sweep. A full 128-code sweep of three mismatch samples
+   and the nominal run gave the same largest step as the reduced set.
 
 3 Integrator side
 -----------------

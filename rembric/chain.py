@@ -23,14 +23,19 @@ FINE_SEGMENT = 8
 # units. A carry into a segment switches 8 units in and 7 out, so all 15
 # carries are measured. A step inside a segment switches only the binary
 # units, the same devices in every segment, so each kind of ordinary step
-# carries the same mismatch in every segment, and its nominal size, k per code
-# times I0 - I_R, falls steadily with code (17.85 to 17.48 uV from code 0 to
-# 127 at tt and +20 mV). The first segment therefore holds the largest step of
-# each kind. The last step, 126 to 127, switches the same unit as 0 to 1 and
-# checks that the fall holds.
-FINE_RANGES = ([(0, FINE_SEGMENT)]
-               + [(FINE_SEGMENT * segment - 1, FINE_SEGMENT * segment) for segment in range(2, 16)]
-               + [(FINE_CODES - 2, FINE_CODES - 1)])
+# carries the same mismatch in every segment (0 to 1, 2 to 3, 4 to 5 and 6 to
+# 7 switch bit 0 alone, 1 to 2 and 5 to 6 bits 0 and 1, and 3 to 4 all three),
+# and its nominal size, k per code times I0 - I_R, falls steadily with code
+# (17.85 to 17.48 uV from code 0 to 127 at tt and +20 mV). Codes 3 to 8 hold
+# every kind in the first segment, where it is largest; the steps from codes
+# 0 to 3 repeat those from 4 to 7 and are larger by the fall over four codes,
+# about 0.01 uV. The step 120 to 121
+# switches bit 0 like 4 to 5 and checks that the fall holds. Every point costs
+# a few seconds of gmin stepping, so no code is measured twice.
+FINE_RANGES = ([(3, FINE_SEGMENT)]
+               + [(FINE_SEGMENT * segment - 1, FINE_SEGMENT * segment) for segment in range(2, 15)]
+               + [(FINE_CODES - 1 - FINE_SEGMENT, FINE_CODES - FINE_SEGMENT + 1)])
+TREND_STEPS = (4, FINE_CODES - FINE_SEGMENT)
 
 # The fine steps depend on I0 - I_R, which the bridge sets, and not on the
 # coarse code, so the trim bench holds the coarse code that cancels the
@@ -108,14 +113,16 @@ def held_coarse(offset_mv):
 
 
 def control(kind, offset_mv):
-    # KLU speeds up the operating points but breaks .noise.
-    lines = ["set num_threads=1", *(["option klu"] if kind != "noise" else []), "op", "setplot const"]
+    # KLU speeds up the operating points but breaks .noise. The trim bench
+    # starts with its own sweeps, and two points give its gm.
+    lines = ["set num_threads=1", *(["option klu"] if kind != "noise" else []),
+             *(["op"] if kind != "trim" else []), "setplot const"]
     lines += [f"let {name} = 0" for name in ("code", "weight", "trial", "current", "coarse", "fine")]
     if kind != "trim":
         lines += search("coarse") + search("fine")
     elif fine_sweep_wanted(kind, offset_mv):
         lines += set_code("coarse", held_coarse(offset_mv))
-    lines += sweep("gm", "vsignal", -0.5e-3, 0.5e-3, 0.5e-3)
+    lines += sweep("gm", "vsignal", -0.5e-3, 0.5e-3, 1e-3 if kind == "trim" else 0.5e-3)
 
     if kind == "trim":
         if fine_sweep_wanted(kind, offset_mv):
@@ -185,13 +192,13 @@ def fine_currents(folder):
 
 def fine_steps(currents):
     """Current steps between adjacent measured codes, by lower code. The first
-    segment must bound the ordinary steps, so the last step may not exceed
-    the first, which switches the same unit."""
+    segment must bound the ordinary steps, so the step in the last segment
+    may not exceed the one in the first that switches the same unit."""
     steps = {code: currents[code + 1] - currents[code] for code in sorted(currents) if code + 1 in currents}
-    first, last = steps[0], steps[FINE_CODES - 2]
+    first, last = (steps[code] for code in TREND_STEPS)
     if abs(last) > abs(first) * (1 + 1e-3):
-        raise measure.MeasureError(f"the fine step grows from {first:.4g} A at code 0 to {last:.4g} A at code 126, "
-                                   "so the first segment no longer bounds the ordinary steps")
+        raise measure.MeasureError(f"the fine step grows from {first:.4g} A at code {TREND_STEPS[0]} to {last:.4g} A "
+                                   f"at code {TREND_STEPS[1]}, so the first segment no longer bounds the ordinary steps")
     return steps
 
 
@@ -216,7 +223,7 @@ def trim_figures(folder, offset_mv):
         result |= {
             "fine_step_uv": 1e6 * np.max(np.abs(steps)),
             "fine_step_min_uv": 1e6 * np.min(steps),
-            "fine_span_uv": 1e6 * (currents[FINE_CODES - 1] - currents[0]) / gm,
+            "fine_span_3_to_121_uv": 1e6 * (currents[FINE_CODES - FINE_SEGMENT + 1] - currents[3]) / gm,
         }
     else:
         positive = 1e3 * null_of(folder, "coarse127", offset_mv)

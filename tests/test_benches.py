@@ -172,7 +172,7 @@ def test_trim_known_answer(tmp_path):
     result = chain.trim_figures(tmp_path, 20.0)
     assert result["gm_us"] == pytest.approx(28.0, rel=1e-6)
     assert result["fine_step_uv"] == pytest.approx(17.857143, rel=1e-6)
-    assert result["fine_span_uv"] == pytest.approx(2267.857, rel=1e-6)
+    assert result["fine_span_3_to_121_uv"] == pytest.approx(2107.143, rel=1e-6)
     assert "coverage_mv" not in result
 
 
@@ -194,8 +194,8 @@ def test_trim_fine_ranges_hold_every_carry_and_the_first_segment():
     measured = {code for start, stop in chain.FINE_RANGES for code in range(start, stop + 1)}
     carries = {code for code in range(chain.FINE_CODES - 1) if (code + 1) % 8 == 0}
     assert all(code in measured and code + 1 in measured for code in carries)
-    assert set(range(9)) <= measured and {126, 127} <= measured
-    assert len(measured) == 39
+    assert set(range(3, 9)) <= measured and {119, 120, 121} <= measured
+    assert len(measured) == 35
 
 
 def test_trim_fine_step_is_the_largest_magnitude(tmp_path):
