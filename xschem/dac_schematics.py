@@ -185,7 +185,7 @@ def coarse():
     for bit in range(4):
         units = 2 ** bit
         sheet.mos(model, f"MU{bit}", f"cu{bit}", "coarse_ref", "vdd", "vdd", units * unit_width, length, units,
-                  note=f"bit {bit}, {units} units")
+                  note=f"bit {bit}, {units} unit" + ("s" if units > 1 else ""))
         sheet.mos(switch, f"MO{bit}", "out", f"cn{bit}", f"cu{bit}", "vdd", switch_width, switch_length)
         sheet.mos(switch, f"MD{bit}", "dump", f"c{bit}", f"cu{bit}", "vdd", switch_width, switch_length)
         inverter(sheet, f"c{bit}", f"cn{bit}", f"I{bit}")
@@ -257,7 +257,7 @@ def fine():
     for bit in range(3):
         units = 2 ** bit
         sheet.mos(model, f"MU{bit}", f"fu{bit}", "fine_ref", "vdd", "vdd", units * unit_width, length, units,
-                  note=f"bit {bit}, {units} units")
+                  note=f"bit {bit}, {units} unit" + ("s" if units > 1 else ""))
         sheet.mos(switch, f"MO{bit}", "out_tap", f"f{bit}", f"fu{bit}", "vdd", switch_width, switch_length)
         sheet.mos(switch, f"MI{bit}", "in_tap", f"fn{bit}", f"fu{bit}", "vdd", switch_width, switch_length)
         inverter(sheet, f"f{bit}", f"fn{bit}", f"I{bit}")
