@@ -25,8 +25,9 @@ rvref    vref_drive vref 1k
 xadc     vout       adc 0 adc_load
 
 * The chain's current reaches vref through the steering switch, and the bench
-* reads it as the current of vvref. hsense turns it into a voltage for .noise.
-hsense   sense 0 vvref 1
+* reads it as the current of vvref less the coarse units dumped into vref.
+* hsense turns that difference into a voltage for .noise.
+hsense   sense 0 poly(2) vvref v.xcore.vcoarse_dump 0 1 -1
 
 * ----------------------------------------------------------------------------
 * Controls
