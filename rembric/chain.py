@@ -19,26 +19,6 @@ WINDOW = 10e-6
 FINE_CODES = 128
 # cal_fsm holds the fine code here during the coarse search
 FINE_HOLD = 8
-FINE_SEGMENT = 8
-
-# The fine DAC has three binary bits and fifteen thermometer segments of 8
-# units. A carry into a segment switches 8 units in and 7 out, so all 15
-# carries are measured. A step inside a segment switches only the binary
-# units, the same devices in every segment, so each kind of ordinary step
-# carries the same mismatch in every segment (0 to 1, 2 to 3, 4 to 5 and 6 to
-# 7 switch bit 0 alone, 1 to 2 and 5 to 6 bits 0 and 1, and 3 to 4 all three),
-# and its nominal size, k per code times I0 - I_R, falls steadily with code
-# (17.85 to 17.48 uV from code 0 to 127 at tt and +20 mV). Codes 3 to 8 hold
-# every kind in the first segment, where it is largest; the steps from codes
-# 0 to 3 repeat those from 4 to 7 and are larger by the fall over four codes,
-# about 0.01 uV. The step 120 to 121
-# switches bit 0 like 4 to 5 and checks that the fall holds. Every point costs
-# a few seconds of gmin stepping, so no code is measured twice.
-FINE_RANGES = ([(3, FINE_SEGMENT)]
-               + [(FINE_SEGMENT * segment - 1, FINE_SEGMENT * segment) for segment in range(2, 15)]
-               + [(FINE_CODES - 1 - FINE_SEGMENT, FINE_CODES - FINE_SEGMENT + 1)])
-TREND_STEPS = (4, FINE_CODES - FINE_SEGMENT)
-
 # The fine steps depend on I0 - I_R, which the bridge sets, and not on the
 # coarse code, so the trim bench holds the coarse code that cancels the
 # bridge offset at the nominal step instead of searching for it.
@@ -136,8 +116,7 @@ def control(kind, offset_mv):
 
     if kind == "trim":
         if fine_sweep_wanted(kind, offset_mv):
-            for start, stop in FINE_RANGES:
-                lines += sweep(f"fine{start}", "vfine_code", start, stop, 1)
+            lines += sweep("fine", "vfine_code", 0, FINE_CODES - 1, 1)
         else:
             for end in (0, 127):
                 lines += set_code("coarse", end) + set_code("fine", 64)
@@ -190,27 +169,11 @@ def transconductance(folder):
 
 
 def fine_currents(folder):
-    """Chain current by fine code, from the sweeps over FINE_RANGES."""
-    currents = {}
-    for start, stop in FINE_RANGES:
-        values = table(folder, f"fine{start}", 2)
-        codes = np.arange(start, stop + 1)
-        if values.shape[0] != codes.size or not np.allclose(values[:, 0], codes):
-            raise measure.MeasureError(f"the fine sweep from code {start} has {values.shape[0]} of {codes.size} codes")
-        currents.update(zip(codes.tolist(), values[:, 1]))
-    return currents
-
-
-def fine_steps(currents):
-    """Current steps between adjacent measured codes, by lower code. The first
-    segment must bound the ordinary steps, so the step in the last segment
-    may not exceed the one in the first that switches the same unit."""
-    steps = {code: currents[code + 1] - currents[code] for code in sorted(currents) if code + 1 in currents}
-    first, last = (steps[code] for code in TREND_STEPS)
-    if abs(last) > abs(first) * (1 + 1e-3):
-        raise measure.MeasureError(f"the fine step grows from {first:.4g} A at code {TREND_STEPS[0]} to {last:.4g} A "
-                                   f"at code {TREND_STEPS[1]}, so the first segment no longer bounds the ordinary steps")
-    return steps
+    """Chain current at every fine code."""
+    values = table(folder, "fine", 2)
+    if values.shape[0] != FINE_CODES or not np.allclose(values[:, 0], np.arange(FINE_CODES)):
+        raise measure.MeasureError(f"the fine sweep has {values.shape[0]} of {FINE_CODES} codes")
+    return values[:, 1]
 
 
 def null_of(folder, name, offset_mv):
@@ -230,11 +193,11 @@ def trim_figures(folder, offset_mv):
     result = {"gm_us": 1e6 * gm}
     if fine_sweep_wanted("trim", offset_mv):
         currents = fine_currents(folder)
-        steps = np.array(list(fine_steps(currents).values())) / gm
+        steps = np.diff(currents) / gm
         result |= {
             "fine_step_uv": 1e6 * np.max(np.abs(steps)),
             "fine_step_min_uv": 1e6 * np.min(steps),
-            "fine_span_3_to_121_uv": 1e6 * (currents[FINE_CODES - FINE_SEGMENT + 1] - currents[3]) / gm,
+            "fine_span_uv": 1e6 * (currents[-1] - currents[0]) / gm,
         }
     else:
         positive = 1e3 * null_of(folder, "coarse127", offset_mv)

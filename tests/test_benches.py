@@ -153,9 +153,8 @@ GM = 28e-6
 
 
 def write_fine(folder, currents):
-    for start, stop in chain.FINE_RANGES:
-        codes = np.arange(start, stop + 1)
-        np.savetxt(folder / f"fine{start}.txt", np.column_stack([codes, currents[codes]]))
+    codes = np.arange(chain.FINE_CODES)
+    np.savetxt(folder / "fine.txt", np.column_stack([codes, currents]))
 
 
 def write_chain(folder, offset_mv=20.0, step=0.5e-9, null_pos=35e-3, null_neg=-37e-3):
@@ -175,7 +174,8 @@ def test_trim_known_answer(tmp_path):
     result = chain.trim_figures(tmp_path, 20.0)
     assert result["gm_us"] == pytest.approx(28.0, rel=1e-6)
     assert result["fine_step_uv"] == pytest.approx(17.857143, rel=1e-6)
-    assert result["fine_span_3_to_121_uv"] == pytest.approx(2107.143, rel=1e-6)
+    # 127 steps of 0.5 nA over 28 uS
+    assert result["fine_span_uv"] == pytest.approx(2267.857, rel=1e-6)
     assert "coverage_mv" not in result
 
 
@@ -191,14 +191,6 @@ def test_trim_coverage_known_answer(tmp_path):
 def test_trim_coverage_picks_the_smaller_in_both_orders(tmp_path):
     write_chain(tmp_path, offset_mv=0.0, null_pos=37e-3, null_neg=-35e-3)
     assert chain.trim_figures(tmp_path, 0.0)["coverage_mv"] == pytest.approx(35.0, rel=1e-6)
-
-
-def test_trim_fine_ranges_hold_every_carry_and_the_first_segment():
-    measured = {code for start, stop in chain.FINE_RANGES for code in range(start, stop + 1)}
-    carries = {code for code in range(chain.FINE_CODES - 1) if (code + 1) % 8 == 0}
-    assert all(code in measured and code + 1 in measured for code in carries)
-    assert set(range(3, 9)) <= measured and {119, 120, 121} <= measured
-    assert len(measured) == 35
 
 
 def test_trim_fine_step_is_the_largest_magnitude(tmp_path):
@@ -221,14 +213,6 @@ def test_trim_fine_step_takes_the_largest_carry_in_both_orders(tmp_path):
         assert chain.trim_figures(tmp_path, 20.0)["fine_step_uv"] == pytest.approx(25.0, rel=1e-6)
 
 
-def test_trim_fine_step_growing_with_code_fails(tmp_path):
-    write_chain(tmp_path)
-    codes = np.arange(chain.FINE_CODES)
-    write_fine(tmp_path, 0.5e-9 * codes + 1e-12 * codes ** 2)
-    with pytest.raises(measure.MeasureError):
-        chain.trim_figures(tmp_path, 20.0)
-
-
 def test_trim_at_zero_offset_reads_coverage_only(tmp_path):
     write_chain(tmp_path, offset_mv=0.0)
     result = chain.trim_figures(tmp_path, 0.0)
@@ -237,14 +221,14 @@ def test_trim_at_zero_offset_reads_coverage_only(tmp_path):
 
 def test_trim_short_fine_sweep_fails(tmp_path):
     write_chain(tmp_path)
-    np.savetxt(tmp_path / "fine15.txt", np.column_stack([[15], [0.0]]))
+    np.savetxt(tmp_path / "fine.txt", np.column_stack([np.arange(100), np.zeros(100)]))
     with pytest.raises(measure.MeasureError):
         chain.trim_figures(tmp_path, 20.0)
 
 
 def test_trim_missing_fine_sweep_fails(tmp_path):
     write_chain(tmp_path)
-    (tmp_path / "fine63.txt").unlink()
+    (tmp_path / "fine.txt").unlink()
     with pytest.raises(measure.MeasureError):
         chain.trim_figures(tmp_path, 20.0)
 
