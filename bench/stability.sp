@@ -59,14 +59,14 @@ let weight = 0
 let current = 0
 
 * code search, with the fine code held at 8 for the coarse bits as in cal_fsm
-* A trial bit is kept while the chain draws current out of vref, because the
-* integrator would then ramp up.
+* A trial bit is kept while the chain draws current out of vref, less the
+* coarse units dumped there, because the integrator would then ramp up.
 let const.weight = 64
 while weight >= 1
   let const.trial = coarse + weight
   alter vcoarse_code dc = $&trial
   op
-  let const.current = i(vvref)
+  let const.current = i(vvref) - i(v.xcore.vcoarse_dump)
   if current < 0
     let const.coarse = trial
   end
@@ -79,7 +79,7 @@ while weight >= 1
   let const.trial = fine + weight
   alter vfine_code dc = $&trial
   op
-  let const.current = i(vvref)
+  let const.current = i(vvref) - i(v.xcore.vcoarse_dump)
   if current < 0
     let const.fine = trial
   end
