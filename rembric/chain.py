@@ -104,8 +104,10 @@ def held_coarse(offset_mv):
 
 def control(kind, offset_mv):
     # KLU speeds up the operating points but breaks .noise. The trim bench
-    # starts with its own sweeps, and two points give its gm.
-    lines = ["set num_threads=1", *(["option klu"] if kind != "noise" else []),
+    # starts with its own sweeps, and two points give its gm. Each sweep point
+    # starts from the last, so the default reltol leaves errors of a few pA
+    # that repeat with the code's pattern. 1e-5 costs no more time.
+    lines = ["set num_threads=1", "option reltol=1e-5", *(["option klu"] if kind != "noise" else []),
              *(["op"] if kind != "trim" else []), "setplot const"]
     lines += [f"let {name} = 0" for name in ("code", "weight", "trial", "current", "coarse", "fine")]
     if kind != "trim":
