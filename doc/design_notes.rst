@@ -129,12 +129,12 @@ at tt (1.8 V, 27 C) unless a corner is named.
    its mismatch is that of its units and the netlist stays short. A copy of
    the fine DAC with every unit as its own instance made each chain point
    60 % slower, and a 1 um wide pfet_01v8 instance carried 2.7 times the
-   current per width of an 8 um one. Such devices need ngspice's hsa
-   compatibility mode, which signoff sets, so the block bench of the trim
-   side is run with it too. The kit scales its corner shift of V_T with the
-   total width, so at ss the segments carry a few percent more per unit than
-   the binary bits, and the carries read 19.1 uV against 18.1 uV for the
-   0 to 1 step at slow_cold and +20 mV.
+   current per width of an 8 um one. Such devices need the kit's binning by
+   finger width, which ngspice applies with ``wnflag`` set (see 7.2). The
+   kit scales its corner shift of V_T with the total width, so at ss the
+   segments carry a few percent more per unit than the binary bits, and the
+   carries read 19.1 uV against 18.1 uV for the 0 to 1 step at slow_cold and
+   +20 mV.
 
 2.10 Reference copies moving with vdd
    The NMOS copies of I_ref had their drains at the DAC and I0 diodes, which
@@ -156,15 +156,14 @@ at tt (1.8 V, 27 C) unless a corner is named.
    bench and the searches take the dump out.
 
 2.12 Trim bench time
-   With the new DACs every chain point takes 3 to 4 s, all of it gmin
-   stepping, even when the code does not change between points. The trim
-   bench now measures the 15 carries, codes 3 to 8 (every kind of step
-   inside a segment) and the step 120 to 121, 35 codes, and holds the coarse
-   code that cancels the bridge offset instead of searching for it, because
-   the fine step depends on I0 - I_R alone. A run at +20 mV takes 132 s on
-   one thread against about 5 minutes before. The coverage runs at zero
-   offset make no fine sweep. A full 128-code sweep of three mismatch samples
-   and the nominal run gave the same largest step as the reduced set.
+   With the new DACs every chain point took 3 to 4 s, all of it gmin
+   stepping, even when the code did not change between points. The trim
+   bench first measured only the 15 carries and every kind of step inside
+   the first segment (35 codes, 132 s a run), and holds the coarse code that
+   cancels the bridge offset instead of searching for it, because the fine
+   step depends on I0 - I_R alone. Once each DC point started from the last
+   (7.2), the whole 128-code sweep took 10 s, and the bench sweeps every code
+   again. The coverage runs at zero offset make no fine sweep.
 
 3 Integrator side
 -----------------
@@ -430,3 +429,54 @@ a calibration ends with the coarse code at 0 or 127 or the fine code at 0 or
    Icarus 13 returned 1 from ``$isunknown`` on a concatenation of known
    outputs. The cal_fsm testbench reduces the outputs with an exclusive OR
    and compares the result with x instead.
+
+
+7 Noise, DC sweeps and run time
+-------------------------------
+
+7.1 Flicker from the op-amps' top mirror
+   The noise from 1 mHz read 33.3 uV at slow_cold and -20 mV (21.7 uV white,
+   25.3 uV flicker). A .noise breakdown of the chain from 1 mHz to 10 Hz put
+   17.3 uV of the flicker in trim_core, 9.6 uV in the transconductor (9.0 uV
+   of it in the four pfet_01v8 top-mirror devices of the two folded-cascode
+   op-amps), 8.2 uV in the coarse DAC (7.2 uV in its sink bias diode) and
+   only 1.27 uV in each I0 source, so the I0 sources kept their area. The
+   top-mirror devices got 20 kohm of res_high_po in their sources (0.06 V at
+   3 uA) and the cascode bias diode a matched 60 kohm, which took the figure
+   to 31.1 uV and the op-amp's gain at a 1.4 V output at 1.7 V from 57.9 to
+   56.1 dB. A 40 kohm version cost 0.12 V of top swing and was dropped. With
+   trim_core's larger devices and the new DACs the figure is 28.2 uV at
+   slow_cold (signoff sim, schematic with trim_core extracted).
+
+7.2 HSPICE mode and DC sweeps
+   In HSPICE compatibility mode ngspice solves every point of a DC sweep
+   from scratch, and every point of this readout needs gmin stepping, about
+   3000 Newton iterations. A folded-cascode op-amp alone showed it, and the
+   same sweep without the mode converged in a few iterations a point. The
+   configuration's .spiceinit lines now unset ngbehavior and set wnflag,
+   which keeps the kit's binning of multi-finger devices by finger width.
+   The same calibration deck at tt and +20 mV in both modes gave the same
+   codes and held levels within 1.7 uV at vout, and took 58 s against 71 s.
+   A sweep of all 128 fine codes took 10 s against about 6 minutes.
+
+7.3 Sweep points that stop short
+   Starting each point from the last, the default reltol of 1e-3 let Newton
+   stop a few pA short at every eighth fine code, so the sweep showed steps
+   of 464 and 528 pA beside 496 pA, a pattern that grew with the code and
+   looked like a bit weight. The chain benches run at reltol 1e-5, at no
+   extra cost, and the steps are then 495.9 to 506.8 pA over the whole
+   range.
+
+7.4 Searches that counted the dumped coarse current
+   The stability bench's code search read the current of vvref, which also
+   carries the coarse units dumped into vref, and found codes 0 and 0 at
+   fast_hot and +20 mV, where the integrating loop then saturated. The
+   search subtracts the dump probe's current now, as the chain benches do,
+   and finds coarse 97, fine 8.
+
+7.5 Calibration run time
+   One whole-readout calibration took 47 s at tt on the first circuit, 72 to
+   80 s with the segmented fine DAC (192 devices against 78) and the longer
+   sequence, and 58 s at tt, 68 s at slow_cold and 74 s at fast_hot without
+   HSPICE mode (signoff sim at +20 mV, one thread). The plan's 60 s is not
+   met at the two extreme corners, and the figure is listed as open.
