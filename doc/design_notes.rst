@@ -259,11 +259,10 @@ at tt (1.8 V, 27 C) unless a corner is named.
    one bench voltage and stepped in a DC sweep, which gives 15.3 to 15.7 uV.
 
 4.7 Slow operating points of the chain
-   Every operating point and every DC sweep point of the chain needs gmin
-   stepping and takes 1.5 to 2.5 s. The fast paths were found by removing
-   blocks: without fine_dac the points converge at once. KLU saves about a
-   quarter. The trim bench runs its 128-code sweep only at the offsets that
-   the fine-step rows name.
+   Every operating point and every DC sweep point of the chain needed gmin
+   stepping and took 1.5 to 2.5 s. Removing blocks one at a time did not
+   find a culprit. The cause was ngspice's HSPICE mode, which solves every
+   sweep point from scratch, and the points now take a few iterations (7.2).
 
 5 trim_core cascode, noise area and layout
 ------------------------------------------
