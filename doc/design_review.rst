@@ -9,11 +9,16 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and reported faults that they
 could show. A second reading of the plan and the specification added two
-cases on how figures are judged (R1 and R2). The table below gives each case,
-its severity, the fix that the design carries, and the run that covers it
-with its result so far. Results are from the schematic. A run named "tt" is the
-typical corner alone, and "CI" is the whole ``signoff run`` of the
-configuration.
+cases on how figures are judged (R1 and R2). The first circuit was then
+reviewed by simulation (DR12 to DR18), and the amended plan by hand once
+more (DR19 to DR26). The table below gives each case, its severity, the fix
+that the design carries, and the run that covers it with its result.
+
+Results of DR1 to DR11, R1 and R2 are from the whole ``signoff run`` of the
+first circuit (marked "first CI"). Results of DR12 to DR26 are from the
+whole ``signoff run`` of the present circuit (marked "CI"), or from single
+``signoff sim`` runs where named. Every result is from the schematic with
+trim_core extracted, unless it is marked "first CI", which had no layout.
 
 
 .. list-table::
@@ -31,25 +36,25 @@ configuration.
      - At ss, 1.7 V, -40 C the follower gate must sit at 0.10 to 0.22 V, below the folded cascode's 0.25 V floor, so both loops rail.
      - An NMOS source-follower level shift in follower_pair drives each follower gate.
      - stability prints the follower gates and the op-amp output margin. Project row amplifier_output_margin at every corner.
-     - Follower gate 0.219 V at slow_cold and 0.496 V at tt. Output margin to 0.4 V and vdd - 0.3 V is 0.41 V at slow_cold and 0.30 V at fast_hot, met (CI).
+     - Follower gate 0.219 V at slow_cold and 0.496 V at tt. Output margin to 0.4 V and vdd - 0.3 V is 0.41 V at slow_cold and 0.30 V at fast_hot, met (first CI).
    * - DR2
      - serious
      - The reference op-amp held 0.9 V across R_ref, outside its PMOS pair's range at 1.7 V.
      - The loop compares against 0.45 V from a res_high_po divider of vdd and drives an NMOS pass device.
      - reference_phase_margin, coarse_coverage and fine_step at slow_cold, bias_startup.
-     - Reference margin 74.2 deg at slow_cold, coverage 32.3 mV, fine step 17.5 uV, start-up ratio 1.000, all met (CI).
+     - Reference margin 74.2 deg at slow_cold, coverage 32.3 mV, fine step 17.5 uV, start-up ratio 1.000, all met (first CI).
    * - DR3
      - serious
      - A 10 mV supply rise after calibration moves a 20 mV bridge offset by 111 uV while a vref-referred correction stays fixed.
      - I_ref = V_div / R_ref with V_div a fraction of vdd, and I0 and both DACs copy I_ref.
      - Project row supply_step_residual: calibration at vdd, measurements at vdd - 10 mV and vdd + 10 mV, both offsets, every corner.
-     - 39.3 uV worst (slow_cold, +20 mV), met (CI). The subtractor's supply rejection is listed as open.
+     - 39.3 uV worst (slow_cold, +20 mV), met (first CI). The subtractor's supply rejection is listed as open.
    * - DR4
      - serious
      - Four NMOS mirror devices alone gave 64 nV/rtHz through R_gm/2 = 52.5 kohm, and the total came to 29 to 31 uV against 30.
      - R_gm of 70 kohm and C_int of 6 pF. The noise bench runs at the codes for +20 and -20 mV and prints the white and 1/f shares.
      - input_noise at every corner and both offsets.
-     - The first chain read 49.7 uV at tt (1/f 44.2 uV). After longer triodes and mirror units and degenerated op-amp sinks, 23.8 and 25.7 uV at tt and 26.7 uV worst at slow_cold, met (CI). The integrator op-amp and the comparator are not in the estimate.
+     - The first chain read 49.7 uV at tt (1/f 44.2 uV). After longer triodes and mirror units and degenerated op-amp sinks, 23.8 and 25.7 uV at tt and 26.7 uV worst at slow_cold, met (first CI). The integrator op-amp and the comparator are not in the estimate.
    * - DR5
      - serious
      - The model's noisy search was compared with a noiseless transient, so all six agreement items pass together with a probability of about 0.17.
@@ -67,31 +72,31 @@ configuration.
      - The fine step scales with I0 - I_R, but the trim bench had no offset.
      - The trim bench runs at both offsets.
      - fine_step at every corner and both offsets.
-     - 18.4 uV worst at fast_hot +20 mV, 14.3 and 17.6 uV at tt, met (CI).
+     - 18.4 uV worst at fast_hot +20 mV, 14.3 and 17.6 uV at tt, met (first CI).
    * - DR8
      - minor
      - Edge and width terms of the passives thinned the gain margin at slow_cold to 0.6 to 1.6 %.
      - Six C_int units of 1.000 pF are fixed first, then R_gm = 70.00 kohm.
      - gain at every corner.
-     - 47.24 V/V at tt, 60.55 at fast_hot and 38.02 at slow_cold, met (CI), after low-Vt steering switches (36.2 V/V before).
+     - 47.24 V/V at tt, 60.55 at fast_hot and 38.02 at slow_cold, met (first CI), after low-Vt steering switches (36.2 V/V before).
    * - DR9
      - minor
      - An offset from one arm moves one node by the whole 20 mV plus 5 mV, to 0.825 V at 1.7 V.
      - The input range is 0.825 to 1.0 V. Benches put the offset into one arm of the bridge.
      - calibrate at slow_cold and fast_hot.
-     - 10.7 uV at slow_cold and 8.7 uV at fast_hot, both at -20 mV, met (CI).
+     - 10.7 uV at slow_cold and 8.7 uV at fast_hot, both at -20 mV, met (first CI).
    * - DR10
      - minor
      - The bench subtracted a reset level that the ADC never sampled.
      - A measurement holds the reset level for one cycle with ref_valid.
      - calibrate takes the residual from the two levels that the ADC samples.
-     - Built. 15.0 and 4.0 uV at tt (CI).
+     - Built. 15.0 and 4.0 uV at tt (first CI).
    * - DR11
      - minor
      - An offset-binary coarse DAC draws 1.4 to 2 uA, and the logic's current was left out.
      - Budget of 233 uA with the DAC and the logic.
      - supply_current at tt.
-     - 178 uA at tt, met (CI). The logic is a d_cosim model, so its current is not in the figure.
+     - 178 uA at tt, met (first CI). The logic is a d_cosim model, so its current is not in the figure.
    * - R1
      - serious
      - The residual is signed, and a residual of -300 uV passes a row with only an upper limit.
@@ -103,7 +108,97 @@ configuration.
      - The smaller of the two coverage directions is a folded figure, so mean - 4 sigma passes at about 3.2 sigma.
      - trim prints the positive and negative coverage. Project rows and goals hold mean - 4 sigma of each to 20 mV.
      - coarse_coverage_positive and coarse_coverage_negative rows, 20 samples, and their goals.
-     - Positive 34.72 - 4 x 2.64 = 24.2 mV, negative 37.05 - 4 x 2.75 = 26.1 mV, met (CI).
+     - Positive 34.72 - 4 x 2.64 = 24.2 mV, negative 37.05 - 4 x 2.75 = 26.1 mV, met (first CI).
+   * - DR12
+     - serious
+     - At slow_cold and +16.95 mV the reset switch had not settled when auto-zero ended, so the comparator stored a level 4.9 mV off after a 264 mV ramp and dropped a coarse bit (301 uV).
+     - Auto-zero ends half a cycle after the reset opens, with the current held in vref for that cycle, so the stored level is the level the ramp starts from. A decision takes one cycle more (154 cycles in all).
+     - Project rows residual_offset_range (seven offsets, every corner) and stored_level_error (-20, +16.95, +20 mV, every corner, at most 0.08 mV).
+     - RESULT_DR12
+   * - DR13
+     - serious
+     - With the fine code held at 64 and the coarse units cut off, fast_hot at +11.75 mV ended at fine 127 with 142 uV, and ff, 1.7 V, 85 C at +18 mV with 367 uV.
+     - Fine code held at 8 in the coarse search. Coarse units steered between the summing node and a dump node at vref.
+     - residual_offset_range at every corner; coarse_step_over_fine_span at every corner and in 20 samples; the ff, 1.7 V, 85 C case in the crossings record.
+     - RESULT_DR13
+   * - DR14
+     - serious
+     - A binary fine DAC of 4.4 % units gave fine steps up to 67 uV in mismatch (15 of 20 samples over 25 uV), and 6 of 20 coarse samples had a carry beyond the usable fine span.
+     - Fine DAC of three binary bits and fifteen thermometer segments of eight units. Coarse DAC with thermometer-coded upper bits.
+     - fine_step_mismatch (8 samples, both offsets); coarse_step_over_fine_span_mismatch (20 samples).
+     - RESULT_DR14
+   * - DR15
+     - serious
+     - The held residual moved 30 uV per 10 mV of supply at slow_cold, through the uncascoded subtractor and reference copies.
+     - Wide-swing cascoded PMOS subtractor in trim_core, wide-swing cascodes on every reference copy and the diodes they copy.
+     - Project row supply_move (supply_step.shift_uv, at most 10 uV, both offsets, every corner); trim_core's own supply_move row (at most 5 uV); dac_supply_move (at most 5 uV).
+     - RESULT_DR15
+   * - DR16
+     - serious
+     - The noise figure was integrated from 1 Hz, and from 1 mHz it read 33.3 uV at slow_cold.
+     - The band starts at 1 mHz with 20 points a decade. The bench prints the figures from 1 Hz and 0.1 Hz beside it.
+     - input_noise at every corner and both offsets.
+     - RESULT_DR16
+   * - DR17
+     - serious
+     - The measurement tests passed with a 20 us window and with a residual divided by the nominal gain, and the gain and supply arithmetic sat in the decks.
+     - Known answers typed in: the noise of a 10 us window from three band edges, a calibration at 38.0 V/V. Gain and supply arithmetic moved into the post-processing. Linearity and noise fail without their offset variable.
+     - tests/test_benches.py and tests/test_post.py.
+     - Built. The noise test is shown to fail with a 20 us window (20.4 against 25.98 uV) in its own test, and the calibration case reads 63.9 uV instead of 80.0 uV with a nominal gain.
+   * - DR18
+     - minor
+     - Smaller findings: cal_error missed a fine code at its end; the integrating loop gain was taken in the hold state; the supply bench used mid-scale codes; a held cal_start ran three calibrations; the reference level was read as intg rose; the chain defaulted a lost offset to 0 mV.
+     - cal_error covers both codes' ends; the stability bench integrates and runs at the calibrated codes; the supply bench calibrates, then measures; starts act on rising edges; levels are sampled mid-cycle; linearity and noise require their offset.
+     - Stability rows at +/-20 mV; supply_current_calibrating; tests/test_cal_fsm.py.
+     - RESULT_DR18
+   * - DR19
+     - serious
+     - With the fine code held at its end, a coarse decision turned the wrong way could not be undone.
+     - Fine code held at 8, and cal_error when the fine code ends at 0 or 127.
+     - tests/test_cal_fsm.py (a wrong coarse decision undone by fine codes below 8); the logic bench is not built yet.
+     - Built; the Icarus case passes. The logic bench is pending.
+   * - DR20
+     - serious
+     - Steering alone leaves about 0.9 LSB sigma at the major coarse carry, 4.6 LSB at four sigma against 3.2 allowed.
+     - Upper three coarse bits thermometer-coded (seven segments of 16 units).
+     - coarse_step_over_fine_span_mismatch, 20 samples.
+     - RESULT_DR20
+   * - DR21
+     - serious
+     - Only some of the fine-DAC options brought the worst carry to 0.08 LSB sigma.
+     - Four thermometer bits (fifteen segments of eight units) and three binary bits.
+     - fine_step_mismatch.
+     - RESULT_DR21
+   * - DR22
+     - serious
+     - Flicker was about 23 uV of the figure, so it rested on the band edge.
+     - Larger mirror, triode and subtractor devices in trim_core; degenerated top mirror in the folded-cascode op-amps (the I0 sources carried only 1.3 uV each and kept their area).
+     - input_noise from 1 mHz.
+     - RESULT_DR22
+   * - DR23
+     - minor
+     - Mirror B's triode gates at mid-scale make a held code drift with temperature.
+     - Mirror B's gates at the level of fine code 27.5, where most calibrations end.
+     - The drift bench (stretch rows), which is not built yet.
+     - Built in the fine DAC; the drift bench is pending.
+   * - DR24
+     - serious
+     - CI did not close at the plan's own ceilings.
+     - Offset-range rows share the +/-20 mV runs; the supply move comes from supply_step; coarse steps by superposition; DC points without HSPICE mode.
+     - The CI wall time and CPU-minutes in the README.
+     - RESULT_DR24
+   * - DR25
+     - minor
+     - The supply-move row cannot hold in mismatch, since the op-amps' own offset moves with the ratiometric trim.
+     - The row holds 10 uV per 10 mV with nominal devices. The DAC bench prints the mismatch share beside its row.
+     - supply_move (nominal devices); dac_supply_move.
+     - RESULT_DR25
+   * - DR26
+     - minor
+     - cal_error flags a few good calibrations beyond +34 mV.
+     - None; those offsets lie beyond the coverage that the rows promise.
+     - out_of_range_flag at +45 mV.
+     - RESULT_DR26
 
 The +45 mV case of the calibration logic is covered by the project row
 out_of_range_flag, which asserts cal_error at tt (met, CI).
