@@ -22,12 +22,11 @@ vmeas    meas_drive  0 pwl(0 0 {meas_at} 0 {meas_at + 5n} {vdd} {meas_at + 1u} {
 vload    load_drive  0 0
 vsignal  inp inp_bridge 0
 .param meas_at = 156.2u
-.run
 
 .control
 set num_threads=1
 save i(vsupply) v(busy) v(valid) v(cal_done)
-run
+tran 50n 172.2u
 meas tran calibrate_from_s when v(busy)=0.8 rise=1
 meas tran calibrate_to_s when v(cal_done)=0.8 rise=1
 meas tran measure_from_s when v(busy)=0.8 rise=2

@@ -114,31 +114,31 @@ trim_core extracted, unless it is marked "first CI", which had no layout.
      - At slow_cold and +16.95 mV the reset switch had not settled when auto-zero ended, so the comparator stored a level 4.9 mV off after a 264 mV ramp and dropped a coarse bit (301 uV).
      - Auto-zero ends half a cycle after the reset opens, with the current held in vref for that cycle, so the stored level is the level the ramp starts from. A decision takes one cycle more (154 cycles in all).
      - Project rows residual_offset_range (seven offsets, every corner) and stored_level_error (-20, +16.95, +20 mV, every corner, at most 0.08 mV).
-     - RESULT_DR12
+     - Residual 11.9 uV at slow_cold and +16.95 mV (was 301 uV), 13.5 uV worst over the 21 offset-range runs; stored level within 0.0077 mV worst, met (CI).
    * - DR13
      - serious
      - With the fine code held at 64 and the coarse units cut off, fast_hot at +11.75 mV ended at fine 127 with 142 uV, and ff, 1.7 V, 85 C at +18 mV with 367 uV.
      - Fine code held at 8 in the coarse search. Coarse units steered between the summing node and a dump node at vref.
      - residual_offset_range at every corner; coarse_step_over_fine_span at every corner and in 20 samples; the ff, 1.7 V, 85 C case in the crossings record.
-     - RESULT_DR13
+     - fast_hot +11.75 mV reads 1.5 uV (was 142 uV, CI); ff, 1.7 V, 85 C at +18 mV reads 5.9 uV (was 367 uV, crossings run). Coarse step over fine span 0.428 worst at fast_hot and 0.380 worst of 20 samples, met (CI).
    * - DR14
      - serious
      - A binary fine DAC of 4.4 % units gave fine steps up to 67 uV in mismatch (15 of 20 samples over 25 uV), and 6 of 20 coarse samples had a carry beyond the usable fine span.
      - Fine DAC of three binary bits and fifteen thermometer segments of eight units. Coarse DAC with thermometer-coded upper bits.
      - fine_step_mismatch (8 samples, both offsets); coarse_step_over_fine_span_mismatch (20 samples).
-     - RESULT_DR14
+     - Fine step 21.0 uV worst in mismatch (tt +20 mV, sample 5; was 67 uV), coarse step over fine span 0.380 worst of 20 samples, met (CI).
    * - DR15
      - serious
      - The held residual moved 30 uV per 10 mV of supply at slow_cold, through the uncascoded subtractor and reference copies.
      - Wide-swing cascoded PMOS subtractor in trim_core, wide-swing cascodes on every reference copy and the diodes they copy.
      - Project row supply_move (supply_step.shift_uv, at most 10 uV, both offsets, every corner); trim_core's own supply_move row (at most 5 uV); dac_supply_move (at most 5 uV).
-     - RESULT_DR15
+     - 5.6 uV per 10 mV worst (slow_cold, -20 mV; was 30 uV); trim_core alone 4.6 uV worst (fast_hot); DACs and reference 4.0 uV worst (fast_hot), met (CI).
    * - DR16
      - serious
      - The noise figure was integrated from 1 Hz, and from 1 mHz it read 33.3 uV at slow_cold.
      - The band starts at 1 mHz with 20 points a decade. The bench prints the figures from 1 Hz and 0.1 Hz beside it.
      - input_noise at every corner and both offsets.
-     - RESULT_DR16
+     - 29.18 uV worst from 1 mHz (slow_cold +20 mV), met (CI) with 3 % to spare; 29.13 uV at ff, 1.95 V, -40 C with passives high (crossings run).
    * - DR17
      - serious
      - The measurement tests passed with a 20 us window and with a residual divided by the nominal gain, and the gain and supply arithmetic sat in the decks.
@@ -150,7 +150,7 @@ trim_core extracted, unless it is marked "first CI", which had no layout.
      - Smaller findings: cal_error missed a fine code at its end; the integrating loop gain was taken in the hold state; the supply bench used mid-scale codes; a held cal_start ran three calibrations; the reference level was read as intg rose; the chain defaulted a lost offset to 0 mV.
      - cal_error covers both codes' ends; the stability bench integrates and runs at the calibrated codes; the supply bench calibrates, then measures; starts act on rising edges; levels are sampled mid-cycle; linearity and noise require their offset.
      - Stability rows at +/-20 mV; supply_current_calibrating; tests/test_cal_fsm.py.
-     - RESULT_DR18
+     - Integrating margin 68.5 deg worst at the calibrated codes (fast_hot); supply current 192.3 uA over a measurement and 192.2 uA over a calibration (signoff sim, tt); the start cases pass in Icarus.
    * - DR19
      - serious
      - With the fine code held at its end, a coarse decision turned the wrong way could not be undone.
@@ -162,19 +162,19 @@ trim_core extracted, unless it is marked "first CI", which had no layout.
      - Steering alone leaves about 0.9 LSB sigma at the major coarse carry, 4.6 LSB at four sigma against 3.2 allowed.
      - Upper three coarse bits thermometer-coded (seven segments of 16 units).
      - coarse_step_over_fine_span_mismatch, 20 samples.
-     - RESULT_DR20
+     - 0.380 worst of 20 samples against 0.8, met (CI).
    * - DR21
      - serious
      - Only some of the fine-DAC options brought the worst carry to 0.08 LSB sigma.
      - Four thermometer bits (fifteen segments of eight units) and three binary bits.
      - fine_step_mismatch.
-     - RESULT_DR21
+     - 21.0 uV worst of 16 runs against 25 uV, met (CI).
    * - DR22
      - serious
      - Flicker was about 23 uV of the figure, so it rested on the band edge.
      - Larger mirror, triode and subtractor devices in trim_core; degenerated top mirror in the folded-cascode op-amps (the I0 sources carried only 1.3 uV each and kept their area).
      - input_noise from 1 mHz.
-     - RESULT_DR22
+     - 29.18 uV worst from 1 mHz (CI). Flicker from 1 mHz fell from 25.3 to 19.2 uV at slow_cold and -20 mV (signoff sim).
    * - DR23
      - minor
      - Mirror B's triode gates at mid-scale make a held code drift with temperature.
@@ -186,19 +186,19 @@ trim_core extracted, unless it is marked "first CI", which had no layout.
      - CI did not close at the plan's own ceilings.
      - Offset-range rows share the +/-20 mV runs; the supply move comes from supply_step; coarse steps by superposition; DC points without HSPICE mode.
      - The CI wall time and CPU-minutes in the README.
-     - RESULT_DR24
+     - 16 minutes on eight cores and about 120 CPU-minutes (CI). One calibration takes 58 s at tt, 68 s at slow_cold and 74 s at fast_hot, above the plan's 60 s at the two extreme corners, which is listed as open.
    * - DR25
      - minor
      - The supply-move row cannot hold in mismatch, since the op-amps' own offset moves with the ratiometric trim.
      - The row holds 10 uV per 10 mV with nominal devices. The DAC bench prints the mismatch share beside its row.
      - supply_move (nominal devices); dac_supply_move.
-     - RESULT_DR25
+     - 5.6 uV worst with nominal devices (CI). The DAC bench's mismatch share is printed (1.3 to 8.1 uV in 20 samples, signoff sim) and gates nothing.
    * - DR26
      - minor
      - cal_error flags a few good calibrations beyond +34 mV.
      - None; those offsets lie beyond the coverage that the rows promise.
      - out_of_range_flag at +45 mV.
-     - RESULT_DR26
+     - Asserted at +45 mV (CI).
 
 The +45 mV case of the calibration logic is covered by the project row
 out_of_range_flag, which asserts cal_error at tt (met, CI).

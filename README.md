@@ -19,71 +19,96 @@ pfet_01v8_lvt follower at the node voltage, through an NMOS level shift.
 R_gm (res_high_po, 70 kohm) between the two follower sources carries
 I_R = (inp - inn) / R_gm, so the follower drains carry I0 - I_R and I0 + I_R
 with I0 = 4 uA. The inn branch enters mirror A, whose gain k is set by two
-triode degeneration devices driven from the 7-bit fine DAC. The inp branch
-enters mirror B, which has the same triode devices at the mid-scale level,
-and a PMOS mirror turns it round. The summing node receives
+triode degeneration devices driven from the fine DAC. The inp branch enters
+mirror B, which has the same triode devices at the level of fine code 27.5,
+where most calibrations end, and a wide-swing cascoded PMOS mirror turns it
+round. The summing node receives
 
     I_int = (1 - k) I0 - (1 + k) I_R + I_coarse
 
 and a two-stage op-amp integrates it on C_int (six cap_mim_m3_1 units,
 6.0 pF) with a reset switch, so the gain is G = (1 + k) T / (R_gm C_int),
-47.6 V/V nominal for T = 10 us. The reference currents are copies of
-I_ref = V_div / R_ref with V_div a res_high_po divider of vdd, so the
+47.6 V/V nominal for T = 10 us. The reference currents are cascoded copies
+of I_ref = V_div / R_ref with V_div a res_high_po divider of vdd, so the
 correction follows the bridge when the supply moves.
+
+The coarse DAC steers 127 units of 16 nA between the summing node and a dump
+node at vref, so no unit is ever switched off. Its lower four bits are
+binary and its upper three drive seven thermometer segments of 16 units
+through a decoder inside the DAC. The fine DAC has three binary bits and
+fifteen thermometer segments of eight units, and every unit feeds the ladder
+that sets the two triode gates of mirror A. The mirrors, their triode
+devices and cascodes, and the subtractor (trim_core) are drawn in Magic as
+common-centroid arrays with a ring of dummies, and every bench simulates
+trim_core's extracted netlist.
 
 An auto-zeroed comparator (two preamp stages with output offset storage, a
 StrongARM latch and an SR latch) compares vout with the level stored during
 reset. The calibration logic (cal_fsm, SystemVerilog) runs a 7-bit
-successive-approximation search on the coarse code with 4 us windows and then
-on the fine code with 10 us windows, 140 clock cycles in all at 1 MHz.
+successive-approximation search on the coarse code with 4 us windows, with
+the fine code held at 8, and then on the fine code with 10 us windows. Each
+decision resets the integrator for two cycles, holds the released level for
+one cycle while auto-zero ends, integrates and latches, so a calibration
+takes 154 clock cycles at 1 MHz.
 
     vdd --bridge--> inp --> op-amp A --> follower A --+-- R_gm --+-- follower B <-- op-amp B <-- inn
     drain A --> mirror B --> PMOS mirror -------------+
     drain B --> trim mirror A (k from fine DAC) ------+--> summing node --> integrator --> vout --> ADC
-    coarse DAC ---------------------------------------+                          |
+    coarse DAC (steered, dump to vref) ---------------+                          |
     cal_fsm (SAR) <-- comparator (auto-zero, latch) <----------------------------+
 
 ## 2 Results
 
-The table below gives the figures of the whole readout as simulated in one
-whole `signoff run` of `signoff/rembric.toml`, with the bench of each figure
-beside it. Every figure comes from the schematic (no block is drawn yet). The
-corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, passives high) and
-fast_hot (ff, 1.95 V, 85 C, passives low).
+The table below gives the figures of the whole readout from one whole
+`signoff run` of `signoff/rembric.toml` in CI on a clean clone, with the bench of
+each figure beside it. trim_core is simulated from its extracted layout and
+every other block from its schematic. The corners are tt (1.8 V, 27 C),
+slow_cold (ss, 1.7 V, -40 C, passives high) and fast_hot (ff, 1.95 V, 85 C,
+passives low). Mismatch runs use 8 fixed-seed samples at tt unless a count is
+given.
 
 | Figure | Specification | Result | Where, bench |
 |---|---|---|---|
-| Residual offset after calibration, typical | <= 50 uV | 15.0 uV (+20 mV), 4.0 uV (-20 mV) | tt, calibrate |
-| Residual offset after calibration, corners | <= 100 uV | 15.0 uV worst (10.7 at slow_cold, 8.7 at fast_hot) | tt +20 mV, calibrate |
-| Residual offset in mismatch (8 samples each way) | <= 100 uV | 11.6 uV worst | tt -20 mV sample 3, calibrate |
-| Calibration time | <= 200 cycles | 140.3 cycles | every corner, calibrate |
-| Fine step, input-referred | <= 25 uV | 18.4 uV worst, 14.3 to 17.6 at tt | fast_hot +20 mV, trim |
-| Coarse coverage, smaller direction | >= 20 mV | 32.3 mV worst | slow_cold, trim |
-| Coarse coverage, mean - 4 sigma (20 samples) | >= 20 mV | 26.6 mV (positive 24.2, negative 26.1) | tt, trim |
-| Gain over 10 us | 37.5 to 62.5 V/V | 47.24 (tt), 38.02 (slow_cold), 60.55 (fast_hot) | gain |
-| Nonlinearity over +/-5 mV | <= 1 % FS | 0.00075 % worst | tt +20 mV, linearity |
-| Input noise over the window, from .noise | <= 30 uV rms | 23.8 and 25.7 uV at tt, 26.7 uV worst | slow_cold -20 mV, noise |
-| Supply current, bridge excluded | <= 300 uA | 178 uA | tt, supply |
-| Phase margin, transconductor loops | >= 55 deg | 93.4 deg worst | fast_hot, stability |
-| Phase margin, integrator integrating / reset | >= 55 deg | 68.6 / 66.8 deg worst | fast_hot, stability |
-| Phase margin, reference loop | >= 55 deg | 58.6 deg worst | fast_hot, stability |
+| Residual offset after calibration, typical | <= 50 uV | 11.9 uV (-20 mV), 1.95 uV (+20 mV) | tt, calibrate |
+| Residual offset after calibration, corners | <= 100 uV | 12.9 uV worst (slow_cold +20 mV), 11.8 uV at fast_hot | calibrate |
+| Residual offset over the offset range (-20, -11.75, -3.2, 5.6, 11.75, 16.95, 20 mV, project row) | <= 100 uV, 50 uV at tt | 13.5 uV worst (tt +5.6 mV), 11.9 uV at slow_cold +16.95 mV | calibrate |
+| Residual offset in mismatch (8 samples each way) | <= 100 uV | 19.4 uV worst | tt -20 mV sample 2, calibrate |
+| Calibration time | <= 200 cycles | 154.3 cycles | every corner, calibrate |
+| Stored level against the ramp's start (project row) | <= 0.08 mV at vout | 0.0077 mV worst | fast_hot -20 mV, calibrate |
+| Fine step, input-referred | <= 25 uV | 19.1 uV worst, 14.5 to 17.9 at tt | slow_cold +20 mV, trim |
+| Fine step in mismatch (8 samples each way) | <= 25 uV | 21.0 uV worst | tt +20 mV sample 5, trim |
+| Coarse coverage, smaller direction | >= 20 mV | 34.2 mV worst | slow_cold, trim |
+| Coarse coverage, mean - 4 sigma (20 samples) | >= 20 mV | 29.9 mV (positive 30.6, negative 28.7) | tt, trim |
+| Largest coarse step over the fine span of codes 8 to 127 (project row) | <= 0.8 | 0.428 worst, 0.380 worst of 20 samples | fast_hot, dac_steps |
+| Gain over 10 us | 37.5 to 62.5 V/V | 47.23 (tt), 38.05 (slow_cold), 60.50 (fast_hot) | gain |
+| Nonlinearity over +/-5 mV | <= 1 % FS | 0.0004 % worst | fast_hot -20 mV, linearity |
+| Input noise over the window from 1 mHz, from .noise | <= 30 uV rms | 29.18 uV worst (slow_cold +20 mV), 27.4 and 28.2 uV at tt | noise |
+| Supply current, bridge excluded | <= 300 uA | 192.3 uA over a measurement, 192.2 uA over a calibration | tt, supply (signoff sim) |
+| Phase margin, transconductor loops | >= 55 deg | 92.0 deg worst | fast_hot, stability |
+| Phase margin, integrator integrating / reset | >= 55 deg | 68.5 / 66.7 deg worst | fast_hot, stability |
+| Phase margin, reference loop | >= 55 deg | 61.2 deg worst | fast_hot, stability |
 | Start-up from a 0 V ramp | 0.98 to 1.02 | 1.000 at every corner | startup |
-| Residual after a +/-10 mV supply step (project row) | <= 100 uV | 39.3 uV worst | slow_cold +20 mV, supply_step |
-| Op-amp output margin to 0.4 V and vdd - 0.3 V (project row) | >= 0 V | 0.30 V worst | fast_hot, stability |
-| Follower gate voltage (printed, DR1) | reaches 0.1 V | 0.219 V at slow_cold, 0.496 V at tt | stability |
+| Held residual's move per 10 mV of supply (project row) | <= 10 uV | 5.6 uV worst | slow_cold -20 mV, supply_step |
+| Residual after a +/-10 mV supply step (project row) | <= 100 uV | 16.2 uV worst | slow_cold +20 mV, supply_step |
+| Op-amp output margin to 0.4 V and vdd - 0.3 V (project row) | >= 0 V | 0.267 V worst | fast_hot +20 mV, stability |
 | cal_error at +45 mV of offset (project row) | asserted | asserted | tt, range |
+| trim_core alone: supply move per 10 mV (own configuration) | <= 5 uV | 4.6 uV worst | fast_hot, trim_core supply |
+| trim_core DRC and LVS | 0 errors, match | 0 errors, match; 58,211 um2 | signoff/trim_core.toml |
 
 Rows that are not met, and parts not built yet, are listed in
-`signoff/pending` with their best figure.
+`signoff/pending` with their best figure. The corner crossings (ss at -40 C
+with nominal passives, ff at 1.7 V and 85 C, and passives crossed against
+transistors at both temperature ends) are recorded in `doc/crossings.rst`.
 
 ## 3 Set-up and use
 
 The project needs the machine's tools on PATH: ngspice 45 (with d_cosim and
-Icarus's ivlng library), Icarus Verilog 13, xschem, the SKY130 kit under
-`$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off command of this
-design environment. `signoff` judges every bench against the specification's
-limits, and its last line is the verdict: only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the pending list.
+Icarus's ivlng library), Icarus Verilog 13, xschem, Magic with the SKY130 kit
+under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off command
+of this design environment. `signoff` judges every bench against the
+specification's limits, runs DRC and LVS on the drawn trim_core, and its
+last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is on the pending list.
 
 The main job, a calibration at +20 mV of bridge offset and one measurement at
 the typical corner, prints the coarse and fine codes, the residual offset and
@@ -91,12 +116,13 @@ the calibration cycles:
 
     make calibrate
 
-Everything that CI runs (packages, netlists, unit tests, then
+Everything that CI runs (packages, netlists, the layout, unit tests, then
 `signoff run` on each configuration in `signoff/`) is one command:
 
     bash .ci/run
 
-The test command that it calls is `make check`.
+The test command that it calls is `make check`. `make crossings` runs the
+corner crossings, outside CI.
 
 ## 4 Ports
 
@@ -110,11 +136,11 @@ levels.
 | vref | input | 0.9 V, integrator reset level and steering dump. |
 | clk | input | 1 MHz clock. |
 | rst_n | input | Asynchronous reset, active low. |
-| cal_start, meas_start | input | Start a calibration, or one measurement. |
-| code_load, code_in[13:0] | input | Load a stored coarse and fine code instead of calibrating. |
+| cal_start, meas_start | input | Start a calibration, or one measurement, on the rising edge. A start during a sequence is served when it ends. |
+| code_load, code_in[13:0] | input | Load a stored coarse and fine code instead of calibrating, on the rising edge. |
 | vout | output | Integrator output, for the MCU's ADC. |
 | cal_done | output | Calibration finished, or a code loaded. |
-| cal_error | output | The coarse search ended at a code limit, so the offset is out of range. |
+| cal_error | output | The coarse code ended at 0 or 127, or the fine code at 0 or 127, so the offset is out of range. The code is kept. |
 | busy | output | A sequence is running. |
 | ref_valid | output | vout holds the reset level (one cycle). |
 | valid | output | vout holds the end of the window. |
@@ -130,42 +156,50 @@ Each bench is a plain ngspice deck in `bench/`, or, where a code search is
 needed, a deck that `rembric/chain.py` writes and runs. The benches print
 their figures as `name = value`, and `signoff/rembric.toml` holds them to the
 specification's rows, copied from the locked limits, and to the project's
-own rows. The measurements written here (residual offset, loop gain by double
-injection, phase margin, window-weighted noise, nonlinearity, coverage) have
-known-answer tests in `tests/`.
+own rows. The measurements written here (residual offset, gain, supply
+current, loop gain by double injection, phase margin, window-weighted noise,
+nonlinearity, coverage, DAC steps) have known-answer tests in `tests/`, and
+cal_fsm has an Icarus testbench there.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| calibrate | Whole readout with cal_fsm in d_cosim, calibration, two measurements (0 and 1 mV) | residual_uv, cycles, codes, cal_error |
+| calibrate | Whole readout with cal_fsm in d_cosim, calibration, two measurements (0 and 1 mV) | residual_uv, cycles, codes, cal_error, stored_error_mv |
 | gain | Whole readout, mid-scale codes loaded, windows at -2 and +2 mV | gain |
-| supply | Whole readout, one measurement with a loaded code | idd_ua |
-| supply_step | Calibration at vdd, measurements at vdd - 10 mV and vdd + 10 mV | residual_uv |
-| trim | Chain into vref, DC code search, every fine code, coarse ends | fine_step_uv, coverage_mv |
+| supply | Whole readout, a calibration and then one measurement | idd_ua, idd_calibrate_ua, idd_max_ua |
+| supply_step | Calibration at vdd, measurements at vdd - 10 mV and vdd + 10 mV | residual_uv, shift_uv |
+| trim | Chain into vref, every fine code at the coarse code for the offset, or the coarse ends | fine_step_uv, coverage_mv |
 | linearity | Chain into vref, codes from the search, 11 points over +/-5 mV | nonlinearity_pct |
-| noise | .noise of the chain at the searched codes, sinc squared window of 10 us | input_noise_uv |
-| stability | Double injection at each loop's 0 V probe, in place | five phase margins, output margin |
+| noise | .noise of the chain at the searched codes, 1 mHz to 10 MHz, sinc squared window of 10 us | input_noise_uv and the figures from 0.1 Hz and 1 Hz |
+| stability | Double injection at each loop's 0 V probe, in place, at the codes found for the offset | five phase margins, output margin |
 | startup | Supply ramp from 0 V against a run from the operating point | bias_ratio |
+| dac_steps | Bias, reference, both DACs and trim_core, coarse steps from bit and segment weights | coarse_over_fine, supply_move_uv |
+| trim_core supply (own configuration) | Extracted trim_core with the fine DAC, supply moved by 10 mV | supply_move_uv |
 
 The noise figure is an estimate from .noise, because ngspice's devices are
 silent in transient. It covers the transconductor, the reference, the DACs
 and the mirrors. The integrator op-amp and the comparator are not in it.
+The band starts at 1 mHz, because the bridge is calibrated once at start-up
+and nothing removes flicker between calibration and a reading.
 
-One whole-readout calibration (172 us of transient with cal_fsm in
-d_cosim) took 47 s on one thread at tt (`signoff sim`, +20 mV), against
-the plan's 2.5 minutes. The whole `.ci/run` on a clean clone took 13
-minutes on this 8-core machine, nearly all of it in `signoff run`. The longest
-part is the trim bench's sweep of 128 fine codes, about 5 minutes a run,
-because every operating point of the chain needs gmin stepping.
+Benches run ngspice without its HSPICE compatibility mode, with the kit's
+binning of multi-finger devices kept by `wnflag`, because that mode solves
+every DC sweep point from scratch. One whole-readout calibration then takes
+58 s at tt, 68 s at slow_cold and 74 s at fast_hot on one thread
+(`signoff sim`, +20 mV). The whole `.ci/run` on a clean
+clone took 16 minutes on this 8-core machine and about 120 CPU-minutes, so
+a 2-core machine needs about 60 minutes, inside CI's 120-minute limit. The
+whole-readout calibrations take about half of it.
 
 ## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf schematics, netlisted into build/netlist by make |
+| xschem/ | Leaf schematics, netlisted into build/netlist by make; the DAC schematics come from xschem/dac_schematics.py |
 | spice/ | Hand-written levels above the leaves (transconductor, dac_reference, integrator, readout) |
+| layout/ | Magic script that draws trim_core, and the script that renders doc/trim_core_layout.png |
 | rtl/ | cal_fsm and its d_cosim wrapper |
 | bench/ | Sign-off benches and their fixtures; bench/block holds each block's own bench |
-| rembric/ | Bench post-processing and the chain bench |
-| signoff/ | Sign-off configuration, locked limits and the pending list |
-| tests/ | Unit tests of the measurements, with their cases in tests/cases |
-| doc/ | Design review and design notes |
+| rembric/ | Bench post-processing, the chain bench and the DAC step bench |
+| signoff/ | Sign-off configurations, locked limits, the pending list and the crossings |
+| tests/ | Unit tests of the measurements and of cal_fsm, cases in tests/cases, planted faults in tests/faults |
+| doc/ | Design review, design notes, the crossings record and the layout picture |
