@@ -477,5 +477,10 @@ a calibration ends with the coarse code at 0 or 127 or the fine code at 0 or
    One whole-readout calibration took 47 s at tt on the first circuit, 72 to
    80 s with the segmented fine DAC (192 devices against 78) and the longer
    sequence, and 58 s at tt, 68 s at slow_cold and 74 s at fast_hot without
-   HSPICE mode (signoff sim at +20 mV, one thread). The plan's 60 s is not
-   met at the two extreme corners, and the figure is listed as open.
+   HSPICE mode (signoff sim at +20 mV, one thread). Two more attempts at
+   fast_hot and +20 mV changed nothing useful: KLU took 80.5 s against
+   73.6 s, and a tran step of 200 ns instead of 50 ns took 73.8 s with the
+   same figures, because the clock and logic edges set the time points
+   (about 16,500 over 186 us) and the device evaluations take two thirds of
+   the time. The plan's 60 s is not met at the two extreme corners, and the
+   figure is listed as open.
