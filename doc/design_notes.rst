@@ -484,3 +484,10 @@ a calibration ends with the coarse code at 0 or 127 or the fine code at 0 or
    (about 16,500 over 186 us) and the device evaluations take two thirds of
    the time. The plan's 60 s is not met at the two extreme corners, and the
    figure is listed as open.
+
+7.6 Supply bench without a transient
+   The supply bench first gave its stop time as an expression on a .tran
+   line and ran it from the control block, which signoff's deck handling
+   turned into an unknown .run card, so both supply rows had no value in a
+   whole run. The transient is now written in the control block with its
+   stop time, 16 us after the measurement starts.
