@@ -150,7 +150,7 @@ trim_core extracted, unless it is marked "first CI", which had no layout.
      - Smaller findings: cal_error missed a fine code at its end; the integrating loop gain was taken in the hold state; the supply bench used mid-scale codes; a held cal_start ran three calibrations; the reference level was read as intg rose; the chain defaulted a lost offset to 0 mV.
      - cal_error covers both codes' ends; the stability bench integrates and runs at the calibrated codes; the supply bench calibrates, then measures; starts act on rising edges; levels are sampled mid-cycle; linearity and noise require their offset.
      - Stability rows at +/-20 mV; supply_current_calibrating; tests/test_cal_fsm.py.
-     - Integrating margin 68.5 deg worst at the calibrated codes (fast_hot); supply current 192.3 uA over a measurement and 192.2 uA over a calibration (signoff sim, tt); the start cases pass in Icarus.
+     - Integrating margin 68.5 deg worst at the calibrated codes (fast_hot); supply current 192.3 uA in the state that draws most (CI, tt); the start cases pass in Icarus.
    * - DR19
      - serious
      - With the fine code held at its end, a coarse decision turned the wrong way could not be undone.
@@ -186,7 +186,7 @@ trim_core extracted, unless it is marked "first CI", which had no layout.
      - CI did not close at the plan's own ceilings.
      - Offset-range rows share the +/-20 mV runs; the supply move comes from supply_step; coarse steps by superposition; DC points without HSPICE mode.
      - The CI wall time and CPU-minutes in the README.
-     - 16 minutes on eight cores and about 120 CPU-minutes (CI). One calibration takes 58 s at tt, 68 s at slow_cold and 74 s at fast_hot, above the plan's 60 s at the two extreme corners, which is listed as open.
+     - 15 minutes on eight cores and 115 CPU-minutes (CI). One calibration takes 58 s at tt, 68 s at slow_cold and 74 s at fast_hot, above the plan's 60 s at the two extreme corners, which is listed as open.
    * - DR25
      - minor
      - The supply-move row cannot hold in mismatch, since the op-amps' own offset moves with the ratiometric trim.

@@ -83,7 +83,7 @@ given.
 | Gain over 10 us | 37.5 to 62.5 V/V | 47.23 (tt), 38.05 (slow_cold), 60.50 (fast_hot) | gain |
 | Nonlinearity over +/-5 mV | <= 1 % FS | 0.0004 % worst | fast_hot -20 mV, linearity |
 | Input noise over the window from 1 mHz, from .noise | <= 30 uV rms | 29.18 uV worst (slow_cold +20 mV), 27.4 and 28.2 uV at tt | noise |
-| Supply current, bridge excluded | <= 300 uA | 192.3 uA over a measurement, 192.2 uA over a calibration | tt, supply (signoff sim) |
+| Supply current, bridge excluded | <= 300 uA | 192.3 uA over a measurement, 192.2 uA over a calibration | tt, supply |
 | Phase margin, transconductor loops | >= 55 deg | 92.0 deg worst | fast_hot, stability |
 | Phase margin, integrator integrating / reset | >= 55 deg | 68.5 / 66.7 deg worst | fast_hot, stability |
 | Phase margin, reference loop | >= 55 deg | 61.2 deg worst | fast_hot, stability |
@@ -186,8 +186,8 @@ binning of multi-finger devices kept by `wnflag`, because that mode solves
 every DC sweep point from scratch. One whole-readout calibration then takes
 58 s at tt, 68 s at slow_cold and 74 s at fast_hot on one thread
 (`signoff sim`, +20 mV). The whole `.ci/run` on a clean
-clone took 16 minutes on this 8-core machine and about 120 CPU-minutes, so
-a 2-core machine needs about 60 minutes, inside CI's 120-minute limit. The
+clone took 15 minutes on this 8-core machine and 115 CPU-minutes, so a
+2-core machine needs about 60 minutes, inside CI's 120-minute limit. The
 whole-readout calibrations take about half of it.
 
 ## 6 Layout of the repository
