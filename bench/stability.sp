@@ -49,47 +49,52 @@ rdc vout xcore.xint.sum 1meg
 .control
 set num_threads=1
 option klu
-op
-set supply_volts = $&v(vdd)
+option reltol=1e-5
 setplot const
 let coarse = 0
 let fine = 0
 let trial = 0
 let weight = 0
 let current = 0
+let coarse_currents = 0
+let fine_currents = 0
 
 * code search, with the fine code held at 8 for the coarse bits as in cal_fsm
 * A trial bit is kept while the chain draws current out of vref, less the
-* coarse units dumped there, because the integrator would then ramp up.
+* coarse units dumped there, because the integrator would then ramp up. The
+* currents of every code come from one DC sweep, whose points each start
+* from the last.
+dc vcoarse_code 0 127 1
+let const.coarse_currents = i(vvref) - i(v.xcore.vcoarse_dump)
+setplot const
 let const.weight = 64
 while weight >= 1
   let const.trial = coarse + weight
-  alter vcoarse_code dc = $&trial
-  op
-  let const.current = i(vvref) - i(v.xcore.vcoarse_dump)
+  let const.current = coarse_currents[$&trial]
   if current < 0
     let const.coarse = trial
   end
   let const.weight = floor(weight / 2)
 end
 alter vcoarse_code dc = $&coarse
-let const.fine = 0
+dc vfine_code 0 127 1
+let const.fine_currents = i(vvref) - i(v.xcore.vcoarse_dump)
+setplot const
 let const.weight = 64
 while weight >= 1
   let const.trial = fine + weight
-  alter vfine_code dc = $&trial
-  op
-  let const.current = i(vvref) - i(v.xcore.vcoarse_dump)
+  let const.current = fine_currents[$&trial]
   if current < 0
     let const.fine = trial
   end
   let const.weight = floor(weight / 2)
 end
 alter vfine_code dc = $&fine
+op
+set supply_volts = $&v(vdd)
 echo "coarse_code = $&coarse"
 echo "fine_code = $&fine"
 
-op
 let gate_a = v(xcore.xgm.xfollower.fga)
 let gate_b = v(xcore.xgm.xfollower.fgb)
 let amp_a = v(xcore.xgm.oa)

@@ -65,16 +65,19 @@ def search(name):
     """Successive approximation on one code, as the calibration logic runs it.
 
     A trial bit is kept while the chain still draws current out of vref
-    (i(vvref) below zero), because the integrator would then ramp up.
+    (i(vvref) below zero), because the integrator would then ramp up. The
+    currents of all 128 codes come from one DC sweep, where each point starts
+    from the last; an operating point for each trial would start from scratch.
     """
     return [
+        f"dc v{name}_code 0 {FINE_CODES - 1} 1",
+        f"let const.{name}_currents = {CHAIN_CURRENT}",
+        "setplot const",
         "let const.code = 0",
         "let const.weight = 64",
         "while weight >= 1",
         "let const.trial = code + weight",
-        *set_code(name, "$&trial"),
-        "op",
-        f"let const.current = {CHAIN_CURRENT}",
+        f"let const.current = {name}_currents[$&trial]",
         "if current < 0",
         "let const.code = trial",
         "end",
@@ -103,13 +106,13 @@ def held_coarse(offset_mv):
 
 
 def control(kind, offset_mv):
-    # KLU speeds up the operating points but breaks .noise. The trim bench
-    # starts with its own sweeps, and two points give its gm. Each sweep point
-    # starts from the last, so the default reltol leaves errors of a few pA
-    # that repeat with the code's pattern. 1e-5 costs no more time.
+    # KLU speeds up the sweeps but breaks .noise. Each sweep point starts
+    # from the last, so the default reltol leaves errors of a few pA that
+    # repeat with the code's pattern. 1e-5 costs no more time.
     lines = ["set num_threads=1", "option reltol=1e-5", *(["option klu"] if kind != "noise" else []),
-             *(["op"] if kind != "trim" else []), "setplot const"]
-    lines += [f"let {name} = 0" for name in ("code", "weight", "trial", "current", "coarse", "fine")]
+             "setplot const"]
+    lines += [f"let {name} = 0" for name in ("code", "weight", "trial", "current", "coarse", "fine",
+                                             "coarse_currents", "fine_currents")]
     if kind != "trim":
         lines += set_code("fine", FINE_HOLD) + search("coarse") + search("fine")
     elif fine_sweep_wanted(kind, offset_mv):

@@ -17,7 +17,8 @@ BITS = [f"bit{index}_v" for index in range(13, -1, -1)]
 # calibrate
 # ----------------------------------------------------------------------------
 
-def calibrate(found, supply):
+def calibration(found, supply):
+    """Figures of one calibration and its two measurements, by name."""
     names = ["level_zero_v", "hold_zero_v", "level_step_v", "hold_step_v", "step_mv",
              "cal_start_s", "cal_done_s", "error_v", "stored_v", "ramp_start_v", *BITS]
     values = dict(zip(names, figures.require(found, names)))
@@ -25,14 +26,21 @@ def calibrate(found, supply):
                                            values["level_step_v"], values["hold_step_v"],
                                            values["step_mv"] * 1e-3)
     code = measure.code_from_bits([values[name] for name in BITS], supply)
-    figures.emit("residual_uv", abs(offset) * 1e6)
-    figures.emit("residual_signed_uv", offset * 1e6)
-    figures.emit("step_gain", gain)
-    figures.emit("cycles", measure.cycles(values["cal_start_s"], values["cal_done_s"], 1e-6))
-    figures.emit("coarse_code", code >> 7)
-    figures.emit("fine_code", code & 127)
-    figures.emit("cal_error", float(values["error_v"] > 0.5 * supply))
-    figures.emit("stored_error_mv", 1e3 * abs(values["ramp_start_v"] - values["stored_v"]))
+    return {
+        "residual_uv": abs(offset) * 1e6,
+        "residual_signed_uv": offset * 1e6,
+        "step_gain": gain,
+        "cycles": measure.cycles(values["cal_start_s"], values["cal_done_s"], 1e-6),
+        "coarse_code": code >> 7,
+        "fine_code": code & 127,
+        "cal_error": float(values["error_v"] > 0.5 * supply),
+        "stored_error_mv": 1e3 * abs(values["ramp_start_v"] - values["stored_v"]),
+    }
+
+
+def calibrate(found, supply):
+    for name, value in calibration(found, supply).items():
+        figures.emit(name, value)
 
 
 # ----------------------------------------------------------------------------

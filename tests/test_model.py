@@ -1,0 +1,169 @@
+# ============================================================================
+# test_model.py
+# Error-and-noise model on currents with known answers
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from rembric import figures, measure, model
+
+NANO = 1e-9
+GM = 28.6e-6
+
+
+def ideal(offset_units, threshold_units=0.0, measure_units=0.0, noise_units=0.0):
+    """32 fine units a coarse code and one a fine code, in nA."""
+    codes = np.arange(model.CODES)
+    return model.Readout(
+        coarse_current=(offset_units + 32.0 * codes) * NANO,
+        fine_current=1.0 * codes * NANO,
+        transconductance=GM,
+        threshold={model.COARSE_CYCLES: threshold_units * NANO, model.FINE_CYCLES: threshold_units * NANO},
+        measure_current=measure_units * NANO,
+        noise={model.COARSE_CYCLES: noise_units * NANO, model.FINE_CYCLES: noise_units * NANO},
+    )
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def test_search_ends_one_current_step_below_zero():
+    # -2724.5 + 32 x 85 + 12 - 8 = -0.5 nA, and code 13 would give +0.5 nA
+    result = model.search(ideal(-2724.5))
+    assert (result.coarse, result.fine, result.error) == (85, 12, False)
+    assert 1e6 * result.residual == pytest.approx(0.5e-9 / GM * 1e6, rel=1e-9)
+    assert 1e6 * result.residual == pytest.approx(17.4825, abs=1e-3)
+
+
+def test_coarse_search_holds_the_fine_code_at_eight():
+    # With the fine code at 8, coarse 85 leaves -12.5 + 8 - 8 nA, so it is kept;
+    # a hold of 0 would give the same coarse code but 8 nA less in the check.
+    result = model.search(ideal(-2724.5 - 20))
+    assert (result.coarse, result.fine) == (85, 32)
+
+
+def test_a_threshold_moves_the_final_code():
+    assert model.search(ideal(-2724.5, threshold_units=1.0)).fine == 13
+    assert model.search(ideal(-2724.5, threshold_units=-1.0)).fine == 11
+
+
+def test_residual_is_read_against_the_measure_current():
+    plain = model.search(ideal(-2724.5))
+    shifted = model.search(ideal(-2724.5, measure_units=0.25))
+    assert 1e6 * (shifted.residual - plain.residual) == pytest.approx(0.25e-9 / GM * 1e6, rel=1e-9)
+
+
+def test_range_ends_raise_cal_error():
+    top = model.search(ideal(-1e6))
+    bottom = model.search(ideal(+1e6))
+    assert (top.coarse, top.fine, top.error) == (127, 127, True)
+    assert (bottom.coarse, bottom.fine, bottom.error) == (0, 0, True)
+
+
+def test_noisy_searches_repeat_with_their_seed():
+    readout = ideal(-2724.5, noise_units=1.0)
+    first, again = model.spread(readout, 50, seed=3), model.spread(readout, 50, seed=3)
+    assert np.array_equal(first, again)
+    assert np.std(first) > 0
+    assert np.std(model.spread(ideal(-2724.5), 50, seed=3)) == 0
+
+
+# ----------------------------------------------------------------------------
+# Offset range
+# ----------------------------------------------------------------------------
+
+def test_range_shifts_the_base_and_scales_the_fine_currents():
+    readout = ideal(0.0)
+    offsets = np.array([-0.02, 0.0, 0.02])
+    base = np.array([10.0, 0.0, -10.0]) * NANO
+    span = np.array([0.9, 1.0, 1.1]) * 127 * NANO
+    shifted = model.Range(readout, offsets, base, offsets, span).at(0.01)
+    # base moves by -5 nA and the fine step becomes 1.05 nA
+    assert shifted.current(0, model.FINE_HOLD) == pytest.approx(-5 * NANO)
+    assert shifted.current(0, 28) - shifted.current(0, 8) == pytest.approx(21.0 * NANO)
+
+
+def test_worst_residual_takes_the_largest_magnitude_in_either_order():
+    results = [model.Result(0, 0, False, value) for value in (1e-6, -3e-6, 2e-6)]
+    assert model.worst_residual(np.array([-1.0, 0.0, 1.0]), results) == (3e-6, 0.0)
+    reverse = list(reversed(results))
+    assert model.worst_residual(np.array([1.0, 0.0, -1.0]), reverse) == (3e-6, 0.0)
+    with pytest.raises(measure.MeasureError):
+        model.worst_residual(np.array([]), [])
+
+
+def test_agreement_subtracts_signed_residuals():
+    assert model.agreement_error(3.6, -1.9) == pytest.approx(5.5)
+    assert model.agreement_error(-1.9, 3.6) == pytest.approx(5.5)
+    assert model.agreement_error(3.6, 1.9) == pytest.approx(1.7)
+
+
+# ----------------------------------------------------------------------------
+# Decision path
+# ----------------------------------------------------------------------------
+
+def decision_log(threshold_na=0.3, latch_offset=-0.05e-3, held_offset=0.02e-3, cycles=4, drop=None):
+    """Bracket runs of a linear ramp of cycles us on 6 pF."""
+    slope = cycles * 1e-6 / 6e-12
+    lines = []
+    for end, sink in (("low", -3e-9), ("high", 3e-9)):
+        values = {"stored": 0.9, "latched": 0.9 + latch_offset + slope * sink,
+                  "held": 0.9 + held_offset + slope * sink, "cmp": 1.8 if end == "high" else 0.0}
+        lines += [f"coarse_{end}_{probe}_v = {value!r}" for probe, value in values.items()]
+    lines.append(f"coarse_threshold_na = {threshold_na}")
+    if drop:
+        lines = [line for line in lines if not line.startswith(drop)]
+    return figures.parse("\n".join(lines))
+
+
+def test_decision_path_known_case():
+    path = model.decision_path(decision_log(), "coarse", 4)
+    # 0.3 nA drawn out of the summing node turns the decision, which is the
+    # chain's current of -0.3 nA; 0.3 nA over 4 us on 6 pF is 0.2 mV.
+    assert path.threshold == pytest.approx(-0.3e-9)
+    assert path.comparator_offset == pytest.approx(-0.05e-3 + 0.2e-3)
+    assert path.ramp_per_ampere == pytest.approx(4e-6 / 6e-12)
+    # 0.02 mV of ramp with no current is undone by 0.03 nA into the node
+    assert path.measure_current == pytest.approx(0.02e-3 * 6e-12 / 4e-6)
+
+
+def test_decision_path_refuses_a_missing_figure_or_no_turn():
+    with pytest.raises(figures.FigureError):
+        model.decision_path(decision_log(drop="coarse_high_held_v"), "coarse", 4)
+    with pytest.raises(figures.FigureError):
+        model.decision_path(decision_log(drop="coarse_threshold_na"), "coarse", 4)
+    stuck = decision_log()
+    stuck["coarse_high_cmp_v"] = 0.0
+    with pytest.raises(measure.MeasureError):
+        model.decision_path(stuck, "coarse", 4)
+    with pytest.raises(measure.MeasureError):
+        model.decision_path(decision_log(threshold_na=3.0), "coarse", 4)
+
+
+def test_decision_noise_of_white_noise(tmp_path):
+    # A flat 100 nV/rtHz seen through sinc squared over T has 100 nV / sqrt(2 T)
+    frequency = np.logspace(-3, 7, 201)
+    np.savetxt(tmp_path / "input_noise.txt", np.column_stack([frequency, np.full_like(frequency, 100e-9)]))
+    noise = model.decision_noise(tmp_path, GM)
+    assert noise[10] / GM == pytest.approx(100e-9 / np.sqrt(2 * 10e-6), rel=2e-3)
+    assert noise[4] / GM == pytest.approx(100e-9 / np.sqrt(2 * 4e-6), rel=5e-3)
+
+
+def test_decision_timing_follows_cal_fsm():
+    starts, stop = model.decision_starts()
+    assert starts == pytest.approx([1e-6, 9e-6, 17e-6])
+    assert stop == pytest.approx(31e-6)
+    controls = "\n".join(model.decision_controls(1.8))
+    # coarse window from 3 to 7 us after its start, latch half a cycle into the hold
+    assert "1.2e-05 0 1.2002e-05 1.8 1.6e-05 1.8" in controls
+    assert "1.65e-05 0 1.6502e-05 1.8 1.75e-05 1.8" in controls
+
+
+def test_code_tables_must_hold_every_code(tmp_path):
+    np.savetxt(tmp_path / "fine.txt", np.column_stack([np.arange(127), np.zeros(127)]))
+    with pytest.raises(measure.MeasureError):
+        model.code_table(tmp_path, "fine")
+    with pytest.raises(measure.MeasureError):
+        model.code_table(tmp_path, "coarse")
