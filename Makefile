@@ -13,7 +13,7 @@ LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CORNERS   := tt ss ff
 
-.PHONY: all netlists models rtl layout layout-png test signoff check calibrate crossings clean
+.PHONY: all netlists models rtl layout layout-png test signoff check calibrate crossings linearity-sweep clean
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -91,6 +91,12 @@ check: test signoff
 # Corner crossings, outside CI. Known misses are recorded in the design notes.
 crossings: all
 	signoff run signoff/crossings/crossings.toml
+
+# Whole-readout linearity, a calibration and 21 windows at each bridge offset,
+# outside CI. The record is doc/linearity_sweep.rst.
+linearity-sweep: all
+	signoff sim signoff/linearity/linearity.toml linearity_sweep --corner tt --samples 0 -j 2 \
+	  --out build/signoff/linearity_sweep
 
 clean:
 	rm -rf build

@@ -94,17 +94,25 @@ def window_noise(frequency, density, window):
 # Nonlinearity
 # ----------------------------------------------------------------------------
 
-def nonlinearity(inputs, outputs):
-    """Largest deviation from the least-squares line, in % of the output span."""
+def best_line(inputs, outputs):
+    """Slope and intercept of the least-squares line, and each point's deviation from it."""
     inputs = np.asarray(inputs, dtype=float)
     outputs = np.asarray(outputs, dtype=float)
     if inputs.size < 3 or inputs.shape != outputs.shape:
         raise MeasureError("nonlinearity needs three or more matching points")
+    if not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(outputs)):
+        raise MeasureError("nonlinearity needs finite points")
     slope, intercept = np.polyfit(inputs, outputs, 1)
+    return slope, intercept, outputs - (slope * inputs + intercept)
+
+
+def nonlinearity(inputs, outputs):
+    """Largest deviation from the least-squares line, in % of the output span."""
+    slope, _, deviation = best_line(inputs, outputs)
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
     span = abs(slope) * (inputs.max() - inputs.min())
     if not span > 1e-9 * max(1.0, np.max(np.abs(outputs))):
         raise MeasureError("the output does not move")
-    deviation = outputs - (slope * inputs + intercept)
     return 100 * np.max(np.abs(deviation)) / span
 
 

@@ -8,6 +8,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from rembric import figures, measure
 
 BITS = [f"bit{index}_v" for index in range(13, -1, -1)]
@@ -17,7 +19,7 @@ BITS = [f"bit{index}_v" for index in range(13, -1, -1)]
 # calibrate
 # ----------------------------------------------------------------------------
 
-def calibrate(found, supply):
+def calibration(found, supply):
     names = ["level_zero_v", "hold_zero_v", "level_step_v", "hold_step_v", "step_mv",
              "cal_start_s", "cal_done_s", "error_v", "stored_v", "ramp_start_v", *BITS]
     values = dict(zip(names, figures.require(found, names)))
@@ -25,14 +27,21 @@ def calibrate(found, supply):
                                            values["level_step_v"], values["hold_step_v"],
                                            values["step_mv"] * 1e-3)
     code = measure.code_from_bits([values[name] for name in BITS], supply)
-    figures.emit("residual_uv", abs(offset) * 1e6)
-    figures.emit("residual_signed_uv", offset * 1e6)
-    figures.emit("step_gain", gain)
-    figures.emit("cycles", measure.cycles(values["cal_start_s"], values["cal_done_s"], 1e-6))
-    figures.emit("coarse_code", code >> 7)
-    figures.emit("fine_code", code & 127)
-    figures.emit("cal_error", float(values["error_v"] > 0.5 * supply))
-    figures.emit("stored_error_mv", 1e3 * abs(values["ramp_start_v"] - values["stored_v"]))
+    return {
+        "residual_uv":        abs(offset) * 1e6,
+        "residual_signed_uv": offset * 1e6,
+        "step_gain":          gain,
+        "cycles":             measure.cycles(values["cal_start_s"], values["cal_done_s"], 1e-6),
+        "coarse_code":        code >> 7,
+        "fine_code":          code & 127,
+        "cal_error":          float(values["error_v"] > 0.5 * supply),
+        "stored_error_mv":    1e3 * abs(values["ramp_start_v"] - values["stored_v"]),
+    }
+
+
+def calibrate(found, supply):
+    for name, value in calibration(found, supply).items():
+        figures.emit(name, value)
 
 
 # ----------------------------------------------------------------------------
@@ -168,7 +177,54 @@ def supply_current(found, supply):
     figures.emit("idd_max_ua", most)
 
 
-BENCHES = {"calibrate": calibrate, "stability": stability, "startup": startup, "supply_step": supply_step,
+# ----------------------------------------------------------------------------
+# linearity_sweep
+# ----------------------------------------------------------------------------
+
+SWEEP_BITS = [f"bit_v{index}" for index in range(13, -1, -1)]
+
+
+def linearity_sweep(found, supply):
+    """Nonlinearity of the held ramps of a calibrated readout over a signal staircase.
+
+    Window n (from 1) sees signal_start_mv + (n - 1) signal_step_mv. Each ramp
+    is its held end minus its own held reset level.
+    """
+    windows, start_mv, step_mv, error = figures.require(found, ["windows", "signal_start_mv", "signal_step_mv", "error_v"])
+    if windows != int(windows) or windows < 3:
+        raise measure.MeasureError(f"the sweep has {windows:g} windows")
+    numbers = range(1, int(windows) + 1)
+    starts = np.array(figures.require(found, [f"ref_s{number}" for number in numbers]))
+    levels = np.array(figures.require(found, [f"level_v{number}" for number in numbers]))
+    holds = np.array(figures.require(found, [f"hold_v{number}" for number in numbers]))
+    if np.any(np.diff(starts) <= 0):
+        raise measure.MeasureError("the windows do not follow one another")
+
+    signals = 1e-3 * (start_mv + step_mv * np.arange(len(numbers)))
+    ramps = holds - levels
+    slope, intercept, deviation = measure.best_line(signals, ramps)
+    if not slope > 0:
+        raise measure.MeasureError(f"the gain came out as {slope:.4g}, not positive")
+    worst = int(np.argmax(np.abs(deviation)))
+    code = measure.code_from_bits(figures.require(found, SWEEP_BITS), supply)
+    return {
+        "nonlinearity_pct": measure.nonlinearity(signals, ramps),
+        "sweep_gain":       slope,
+        "deviation_uv":     1e6 * abs(deviation[worst]) / slope,
+        "deviation_at_mv":  1e3 * signals[worst],
+        "offset_uv":        1e6 * intercept / slope,
+        "coarse_code":      code >> 7,
+        "fine_code":        code & 127,
+        "cal_error":        float(error > 0.5 * supply),
+    }
+
+
+def linearity_sweep_figures(found, supply):
+    for name, value in linearity_sweep(found, supply).items():
+        figures.emit(name, value)
+
+
+BENCHES = {"calibrate": calibrate, "linearity_sweep": linearity_sweep_figures, "stability": stability, "startup": startup, "supply_step": supply_step,
            "gain": gain, "supply": supply_current}
 
 
