@@ -13,7 +13,7 @@ LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CORNERS   := tt ss ff
 
-.PHONY: all netlists models rtl layout layout-png test signoff check calibrate crossings clean
+.PHONY: all netlists models rtl layout layout-png test signoff check calibrate crossings logic flow clean
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -55,6 +55,13 @@ rtl: build/rtl/cal_fsm_cosim.vvp
 build/rtl/cal_fsm_cosim.vvp: rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# Logic bench, reset test and flow, outside sign-off
+logic:
+	$(PYTHON) -m rembric.logic
+
+flow:
+	$(PYTHON) -m rembric.flow
 
 # ----------------------------------------------------------------------------
 # Drawn trim_core
