@@ -57,13 +57,12 @@ let trial = 0
 let weight = 0
 let current = 0
 let coarse_currents = 0
-let fine_currents = 0
 
 * code search, with the fine code held at 8 for the coarse bits as in cal_fsm
 * A trial bit is kept while the chain draws current out of vref, less the
 * coarse units dumped there, because the integrator would then ramp up. The
-* currents of every code come from one DC sweep, whose points each start
-* from the last.
+* currents of every coarse code come from one DC sweep, whose points each
+* start from the last.
 dc vcoarse_code 0 127 1
 let const.coarse_currents = i(vvref) - i(v.xcore.vcoarse_dump)
 setplot const
@@ -77,13 +76,14 @@ while weight >= 1
   let const.weight = floor(weight / 2)
 end
 alter vcoarse_code dc = $&coarse
-dc vfine_code 0 127 1
-let const.fine_currents = i(vvref) - i(v.xcore.vcoarse_dump)
-setplot const
+* A fine-code step needs gmin stepping at most points of a DC sweep at
+* slow_cold, so each fine trial gets an operating point of its own.
 let const.weight = 64
 while weight >= 1
   let const.trial = fine + weight
-  let const.current = fine_currents[$&trial]
+  alter vfine_code dc = $&trial
+  op
+  let const.current = i(vvref) - i(v.xcore.vcoarse_dump)
   if current < 0
     let const.fine = trial
   end

@@ -66,18 +66,24 @@ def search(name):
 
     A trial bit is kept while the chain still draws current out of vref
     (i(vvref) below zero), because the integrator would then ramp up. The
-    currents of all 128 codes come from one DC sweep, where each point starts
-    from the last; an operating point for each trial would start from scratch.
+    coarse currents of all 128 codes come from one DC sweep, whose points
+    each start from the last. A fine-code step needs gmin stepping at most
+    points of such a sweep at slow_cold, so each fine trial gets an
+    operating point of its own.
     """
-    return [
-        f"dc v{name}_code 0 {FINE_CODES - 1} 1",
-        f"let const.{name}_currents = {CHAIN_CURRENT}",
-        "setplot const",
+    if name == "coarse":
+        trial_current = [f"let const.current = {name}_currents[$&trial]"]
+        lines = [f"dc v{name}_code 0 {FINE_CODES - 1} 1", f"let const.{name}_currents = {CHAIN_CURRENT}",
+                 "setplot const"]
+    else:
+        trial_current = [*set_code(name, "$&trial"), "op", f"let const.current = {CHAIN_CURRENT}"]
+        lines = []
+    return lines + [
         "let const.code = 0",
         "let const.weight = 64",
         "while weight >= 1",
         "let const.trial = code + weight",
-        f"let const.current = {name}_currents[$&trial]",
+        *trial_current,
         "if current < 0",
         "let const.code = trial",
         "end",
@@ -112,7 +118,7 @@ def control(kind, offset_mv):
     lines = ["set num_threads=1", "option reltol=1e-5", *(["option klu"] if kind != "noise" else []),
              "setplot const"]
     lines += [f"let {name} = 0" for name in ("code", "weight", "trial", "current", "coarse", "fine",
-                                             "coarse_currents", "fine_currents")]
+                                             "coarse_currents")]
     if kind != "trim":
         lines += set_code("fine", FINE_HOLD) + search("coarse") + search("fine")
     elif fine_sweep_wanted(kind, offset_mv):

@@ -49,8 +49,14 @@ MEASURE_CYCLES = 10
 # Range bench
 RANGE_LIMIT_MV = 20.0
 RANGE_STEP_MV = 0.05
-BASE_STEP_MV = 0.5
-ENDS_STEP_MV = 5.0
+BASE_STEP_MV = 1.0
+ENDS_STEP_MV = 20.0
+
+# Fine DAC: three binary bits and fifteen thermometer segments of eight
+# units. Code 71 is rebuilt from its parts and compared with its own run.
+SEGMENT = 8
+CHECK_CODE = 71
+CHECK_UV = 3.0
 
 # Noisy searches
 TRIALS = 1000
@@ -59,7 +65,7 @@ APART_UV = 30.0
 # Decision bench: bracket and halvings of the test current, in nA drawn
 # out of the summing node
 BRACKET_NA = 3.0
-HALVINGS = 11
+HALVINGS = 9
 FIRST_NA = -2.0
 
 
@@ -182,15 +188,26 @@ def fine_step(readout):
     return np.max(np.abs(np.diff(readout.fine_current))) / readout.transconductance
 
 
+# The chain's current into the summing node, which vsum holds at vref
+SUM_CURRENT = "i(vsum)"
+
+
+def sweep(name, source, start, stop, step):
+    return [f"dc {source} {start} {stop} {step}", f"let chain_current = {SUM_CURRENT}",
+            f"wrdata {name}.txt chain_current"]
+
+
 def chain_control(kind, offset_mv):
     """Sweeps of the chain in reset: its gm, every coarse code at fine 8 and
     every fine code at the coarse code for the offset."""
     held = chain.held_coarse(offset_mv)
     lines = ["set num_threads=1", "option reltol=1e-5",
              *chain.set_code("coarse", held), *chain.set_code("fine", FINE_HOLD), "op"]
-    lines += chain.sweep("gm", "vsignal", -0.5e-3, 0.5e-3, 0.5e-3)
-    lines += chain.sweep("coarse", "vcoarse_code", 0, TOP, 1)
-    lines += chain.sweep("fine", "vfine_code", 0, TOP, 1)
+    lines += sweep("gm", "vsignal", -0.5e-3, 0.5e-3, 0.5e-3)
+    lines += sweep("coarse", "vcoarse_code", 0, TOP, 1)
+    lines += sweep("fine_segments", "vfine_code", 0, TOP - 7, SEGMENT)
+    lines += sweep("fine_binary", "vfine_code", 0, SEGMENT - 1, 1)
+    lines += sweep("fine_check", "vfine_code", CHECK_CODE, TOP, TOP - CHECK_CODE)
 
     if kind == "agreement":
         lines += ["alter @vsignal[acmag] = 1",
@@ -199,10 +216,10 @@ def chain_control(kind, offset_mv):
                   "setplot previous", "wrdata input_noise.txt inoise_spectrum"]
     else:
         limit = RANGE_LIMIT_MV * 1e-3
-        lines += chain.sweep("base", "vsignal", -limit, limit, f"{BASE_STEP_MV * 1e-3:g}")
+        lines += sweep("base", "vsignal", -limit, limit, f"{BASE_STEP_MV * 1e-3:g}")
         for code in (0, TOP):
             lines += chain.set_code("fine", code)
-            lines += chain.sweep(f"ends{code}", "vsignal", -limit, limit, f"{ENDS_STEP_MV * 1e-3:g}")
+            lines += sweep(f"ends{code}", "vsignal", -limit, limit, f"{ENDS_STEP_MV * 1e-3:g}")
     return "\n".join(lines)
 
 
@@ -211,7 +228,7 @@ def chain_deck(kind, header, netlist, offset_mv, supply):
         f"Rembric chain for the model, {kind}",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT}/bench/chain_fixture.spice",
+        f".include {ROOT}/bench/sum_fixture.spice",
         f".param offset_mv = {offset_mv}",
         *chain.code_sources(supply),
         ".control",
@@ -229,17 +246,54 @@ def code_table(folder, name):
     return values[:, 1]
 
 
+def fine_currents(segments, binary, top):
+    """Chain current at every fine code, from the segment codes and the binary
+    codes of the first segment.
+
+    The binary units are the same for every segment, but their effect on k
+    follows the local slope of the trim, so each binary increment is scaled by
+    the slope of a cubic through the segment codes, taken where the binary
+    codes lie.
+    """
+    if segments.size != CODES // SEGMENT or binary.size != SEGMENT:
+        raise measure.MeasureError(f"{segments.size} segment codes and {binary.size} binary codes, "
+                                   f"not {CODES // SEGMENT} and {SEGMENT}")
+    index = np.arange(segments.size)
+    slope = np.polyder(np.polyfit(index, segments, 3))
+    middle = (SEGMENT - 1) / (2 * SEGMENT)
+    scale = np.polyval(slope, index + middle) / np.polyval(slope, middle)
+    codes = np.arange(CODES)
+    currents = segments[codes // SEGMENT] + scale[codes // SEGMENT] * (binary - binary[0])[codes % SEGMENT]
+    currents[TOP] = top
+    return currents
+
+
+def swept(folder, name, codes):
+    values = chain.table(folder, name, 2)
+    if values.shape[0] != len(codes) or not np.allclose(values[:, 0], codes):
+        raise measure.MeasureError(f"the {name} sweep has codes {values[:, 0]}, not {list(codes)}")
+    return values[:, 1]
+
+
 def chain_readout(folder, offset_mv):
     """Coarse and fine currents, gm and their agreement at the shared point."""
     gm = chain.transconductance(folder)
     coarse = code_table(folder, "coarse")
-    fine = code_table(folder, "fine")
+    segments = swept(folder, "fine_segments", range(0, TOP - 6, SEGMENT))
+    binary = swept(folder, "fine_binary", range(SEGMENT))
+    check, top = swept(folder, "fine_check", (CHECK_CODE, TOP))
+    fine = fine_currents(segments, binary, top)
+    apart = abs(fine[CHECK_CODE] - check) / gm
+    if apart > CHECK_UV * 1e-6:
+        raise measure.MeasureError(f"fine code {CHECK_CODE} rebuilt from its parts is {1e6 * apart:.2f} uV "
+                                   f"from its own run")
     held = chain.held_coarse(offset_mv)
     # Both sweeps pass through the held coarse code at fine 8, so they must
     # agree there to a small part of a fine step.
     apart = abs(coarse[held] - fine[FINE_HOLD])
     if apart > 0.02 * np.median(np.abs(np.diff(fine))):
         raise measure.MeasureError(f"the coarse and fine sweeps differ by {apart:.3g} A at their shared point")
+    figures.emit("fine_check_uv", 1e6 * abs(fine[CHECK_CODE] - check) / gm)
     return coarse, fine, gm
 
 

@@ -167,3 +167,17 @@ def test_code_tables_must_hold_every_code(tmp_path):
         model.code_table(tmp_path, "fine")
     with pytest.raises(measure.MeasureError):
         model.code_table(tmp_path, "coarse")
+
+
+def test_fine_currents_are_rebuilt_from_segments_and_binary_codes():
+    codes = np.arange(model.CODES, dtype=float)
+    exact = model.fine_currents(codes[::8] * NANO, codes[:8] * NANO, 127 * NANO)
+    assert np.allclose(exact, codes * NANO, rtol=0, atol=1e-15)
+    # a trim whose slope grows by 20 % over the codes: the binary steps of the
+    # last segment are 1.2 nA, not the first segment's 1.0 nA
+    bent = codes + 0.2 * codes ** 2 / 254
+    rebuilt = model.fine_currents(bent[::8] * NANO, bent[:8] * NANO, bent[127] * NANO)
+    assert np.max(np.abs(rebuilt - bent * NANO)) < 0.01 * NANO
+    assert rebuilt[121] - rebuilt[120] == pytest.approx((bent[121] - bent[120]) * NANO, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        model.fine_currents(codes[::16] * NANO, codes[:8] * NANO, 127 * NANO)
