@@ -105,5 +105,13 @@ linearity-sweep: all
 	signoff sim signoff/linearity/linearity.toml linearity_sweep --corner tt --samples 0 -j 2 \
 	  --out build/signoff/linearity_sweep
 
+# Datasheet plots from a whole signoff run of the readout, remade by hand
+RUN ?= build/signoff/rembric
+
+plots:
+	test -x build/venv/bin/python || python3 -m venv build/venv
+	build/venv/bin/python -m pip install -q numpy matplotlib
+	build/venv/bin/python doc/plots.py $(RUN) doc
+
 clean:
 	rm -rf build
