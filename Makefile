@@ -106,12 +106,13 @@ linearity-sweep: all
 	  --out build/signoff/linearity_sweep
 
 # Datasheet plots from a whole signoff run of the readout, remade by hand
-RUN ?= build/signoff/rembric
+RUN      ?= build/signoff/rembric
+RUN_NAME ?= $(RUN)
 
 plots:
 	test -x build/venv/bin/python || python3 -m venv build/venv
 	build/venv/bin/python -m pip install -q numpy matplotlib
-	build/venv/bin/python doc/plots.py $(RUN) doc
+	build/venv/bin/python doc/plots.py $(RUN) doc "$(RUN_NAME)"
 
 clean:
 	rm -rf build

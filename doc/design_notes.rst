@@ -491,3 +491,73 @@ a calibration ends with the coarse code at 0 or 127 or the fine code at 0 or
    turned into an unknown .run card, so both supply rows had no value in a
    whole run. The transient is now written in the control block with its
    stop time, 16 us after the measurement starts.
+
+8 Model, drift and logic
+------------------------
+
+8.1 Fine sweeps that need gmin stepping at slow_cold
+   At slow_cold almost every point of a fine-code DC sweep needs dynamic
+   gmin stepping, about 3.5 s a point: the trim bench's sweep at -20 mV took
+   7.6 minutes with 126 steppings, and a search that took its fine currents
+   from one sweep instead of seven operating points ran for minutes where
+   it had taken seconds at tt. A binary-only sweep of codes 8 to 15 fails
+   the same way, with the comparator or the integrator removed, and with
+   the summing node held by a 0 V probe. trim_core with the fine DAC alone,
+   and bias, reference and transconductor alone, converge from point to
+   point. itl2 of 500 and 2000, gminfactor of 100, rshunt, KLU and reltol
+   of 1e-4 did not help, and the cause was not found. The searches keep
+   their coarse sweep and take each fine trial by operating point, and the
+   model takes its fine currents from 24 codes (8.2).
+
+8.2 Fine currents from segments and binary codes
+   The model's first bench swept all 128 fine codes. It now runs the 16
+   segment codes, the binary codes 0 to 7 and code 127, and scales each
+   binary increment by the slope of a cubic through the segment codes.
+   Over the 22 fine sweeps of the CI run on commit 3eb0c0a (three corners
+   and 16 mismatch samples at both offsets) the rebuilt currents lie within
+   1.13 uV of the swept ones, and code 71, run on its own, checks each
+   run.
+
+8.3 Fine currents at the ends of the offset range
+   The range bench first swept every fine code at -20, 0 and +20 mV. A
+   single fine sweep at 0 mV scaled by the fine span's ratio gives every
+   code at +/-20 mV within 0.13 uV (tt), because every fine current from
+   code 8 moves with mirror A's current. The span is now taken at three
+   offsets.
+
+8.4 Planted fault that the search survived
+   A fine-DAC segment with its two steering gates swapped moved the largest
+   fine step to 238 uV, but the model's worst residual over the range stayed
+   at 17.9 uV: the search still reaches every level, because the codes below
+   the segment then hold the levels above it. The planted circuit fault is
+   an oversized binary bit instead, which leaves four levels of every
+   segment unreached (86.1 uV at tt, against 50 uV).
+
+8.5 Bisection variables of the decision bench
+   ngspice refused ``let const.name = ...`` for a vector that did not exist
+   yet, so the first decision bench altered its test source to nothing. The
+   control block creates every variable in the const plot before the loop.
+
+8.6 Measure names in a loop
+   ngspice does not expand a variable inside a measure name in a foreach
+   loop (``ref$window_s`` stays as it is), and a measure that fails keeps
+   the previous window's value. The linearity sweep gives each window's
+   measures their own names, with the index at the end, and its
+   post-processing refuses windows that are not in time order.
+
+8.7 Held-code drift away from mirror B's level
+   The drift bench's held residuals were 119 uV at -40 C and 110 uV at
+   85 C at +20 mV (fine code 12). Held at 0 mV, coarse 64 and fine 27, where
+   mirror A matches mirror B, the offset still moves by -72 uV and +75 uV,
+   so part of the drift does not depend on the code, and the part that does
+   (about 16 % of a fine step a code) vanishes near fine codes 50 to 55, not
+   at 27.5. The same shifts appear in the DC chain alone within 0.3 uV, so
+   the integrator and timing play no part. Both figures are inside the
+   stretch rows' 250 uV, and the code-independent part is not traced to a
+   device.
+
+8.8 Fault runs of a whole configuration
+   ``signoff run --only faults`` first runs every row clean, which is a
+   whole run of the configuration. The logic fault was shown on a patched
+   copy with the logic bench alone (failures = 30614), and the whole run
+   judges it.

@@ -60,13 +60,13 @@ trim_core extracted, unless it is marked "first CI", which had no layout.
      - The model's noisy search was compared with a noiseless transient, so all six agreement items pass together with a probability of about 0.17.
      - error_uv compares the noiseless model with the transistors. The noisy spread is printed beside it.
      - model_agreement at every corner and both offsets.
-     - The model is not built yet. Listed in signoff/pending.
+     - error_uv 1.29 uV worst (fast_hot, +20 mV), with the transistors' codes found in all six cases, met (CI). The noisy spread is printed beside it (22.3 to 25.3 uV rms) and gates nothing.
    * - DR6
      - serious
      - About 43 calibration-length runs at 4 minutes each did not fit CI's 30 minutes.
-     - Gain and supply use a loaded code and linearity uses the DC chain. The transient linearity sweep, a make target, is not built yet.
+     - Gain and supply use a loaded code and linearity uses the DC chain. The transient linearity sweep is a make target (``make linearity-sweep``).
      - The time of one calibration and of the whole CI run, recorded in the README.
-     - One calibration took 47 s at tt on one thread. The whole CI run took 13 minutes on eight cores.
+     - One calibration took 47 s at tt on one thread. The whole CI run took 13 minutes on eight cores (first CI). The transient sweep read 0.0051 % FS worst at tt (commit 4583034, ``doc/linearity_sweep.rst``).
    * - DR7
      - minor
      - The fine step scales with I0 - I_R, but the trim bench had no offset.
@@ -155,14 +155,14 @@ trim_core extracted, unless it is marked "first CI", which had no layout.
      - serious
      - With the fine code held at its end, a coarse decision turned the wrong way could not be undone.
      - Fine code held at 8, and cal_error when the fine code ends at 0 or 127.
-     - tests/test_cal_fsm.py (a wrong coarse decision undone by fine codes below 8); the logic bench is not built yet.
-     - Built; the Icarus case passes. The logic bench is pending.
+     - tests/test_cal_fsm.py and logic_bench, whose 230 runs turn one decision the wrong way.
+     - logic_bench 0 failures of 3,950,704 checks, met (CI). Its planted fault, the fine code held at 0 in the coarse search, gives 30614 failures and is caught (CI).
    * - DR20
      - serious
      - Steering alone leaves about 0.9 LSB sigma at the major coarse carry, 4.6 LSB at four sigma against 3.2 allowed.
      - Upper three coarse bits thermometer-coded (seven segments of 16 units).
      - coarse_step_over_fine_span_mismatch, 20 samples.
-     - 0.380 worst of 20 samples against 0.8, met (CI).
+     - 0.380 worst of 20 samples against 0.8, met (CI). The model's sweep every 0.05 mV over the same 20 samples reads 23.4 uV worst and no cal_error in the range (CI).
    * - DR21
      - serious
      - Only some of the fine-DAC options brought the worst carry to 0.08 LSB sigma.
@@ -174,31 +174,31 @@ trim_core extracted, unless it is marked "first CI", which had no layout.
      - Flicker was about 23 uV of the figure, so it rested on the band edge.
      - Larger mirror, triode and subtractor devices in trim_core; degenerated top mirror in the folded-cascode op-amps (the I0 sources carried only 1.3 uV each and kept their area).
      - input_noise from 1 mHz.
-     - 29.18 uV worst from 1 mHz (CI). Flicker from 1 mHz fell from 25.3 to 19.2 uV at slow_cold and -20 mV (signoff sim).
+     - 29.18 uV worst from 1 mHz (CI). Flicker from 1 mHz fell from 25.3 to 19.2 uV at slow_cold and -20 mV (signoff sim). The datasheet gives the flicker below 1 mHz as a drift of 9.8 uV rms after 1000 s and 19.3 uV after 10^6 s (fast_hot, from the CI noise runs).
    * - DR23
      - minor
      - Mirror B's triode gates at mid-scale make a held code drift with temperature.
      - Mirror B's gates at the level of fine code 27.5, where most calibrations end.
-     - The drift bench (stretch rows), which is not built yet.
-     - Built in the fine DAC; the drift bench is pending.
+     - The drift bench (stretch rows held_code_cold and held_code_hot).
+     - 119.3 uV at -40 C and 109.6 uV at 85 C worst (+20 mV, fine code 12) against 250 uV, met (CI). About 72 uV of the move does not depend on the code, and the code-dependent part vanishes near fine codes 50 to 55 rather than 27.5 (single runs, commit 4583034).
    * - DR24
      - serious
      - CI did not close at the plan's own ceilings.
      - Offset-range rows share the +/-20 mV runs; the supply move comes from supply_step; coarse steps by superposition; DC points without HSPICE mode.
      - The CI wall time and CPU-minutes in the README.
-     - 15 minutes on eight cores and 115 CPU-minutes (CI). One calibration takes 58 s at tt, 68 s at slow_cold and 74 s at fast_hot, above the plan's 60 s at the two extreme corners, which is listed as open.
+     - 19 minutes on eight cores and 143 CPU-minutes with the model, drift, logic and flow benches (CI). One calibration takes 58 s at tt, 68 s at slow_cold and 74 s at fast_hot, above the plan's 60 s at the two extreme corners, which is listed as open.
    * - DR25
      - minor
      - The supply-move row cannot hold in mismatch, since the op-amps' own offset moves with the ratiometric trim.
      - The row holds 10 uV per 10 mV with nominal devices. The DAC bench prints the mismatch share beside its row.
      - supply_move (nominal devices); dac_supply_move.
-     - 5.6 uV worst with nominal devices (CI). The DAC bench's mismatch share is printed (1.3 to 8.1 uV in 20 samples, signoff sim) and gates nothing.
+     - 5.6 uV worst with nominal devices (CI). The DAC bench's mismatch share is printed (1.7 to 5.3 uV in 20 samples, CI) and gates nothing. The datasheet states the op-amps' share, 8 uV at one sigma and 33 uV at four sigma per 10 mV, as a hand estimate.
    * - DR26
      - minor
      - cal_error flags a few good calibrations beyond +34 mV.
      - None; those offsets lie beyond the coverage that the rows promise.
-     - out_of_range_flag at +45 mV.
-     - Asserted at +45 mV (CI).
+     - out_of_range_flag at +45 mV; logic_bench's range cases.
+     - Asserted at +45 mV (CI). The logic bench checks cal_error at both ends of each code in every case (0 failures, CI).
 
 The +45 mV case of the calibration logic is covered by the project row
 out_of_range_flag, which asserts cal_error at tt (met, CI).

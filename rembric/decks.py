@@ -8,42 +8,78 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+INCLUDE = re.compile(r"""(?im)^[ \t]*\.inc(?:lude)?[ \t]+['"]?([^'"\s]+)['"]?[ \t]*$""")
+COSIM_PATH = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")')
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|singular matrix|Timestep too small|"
                     r"Unable to open input file|^Undefined parameter|^Too (few|many) parameters for subcircuit")
 
 
-class DeckError(RuntimeError):
+class DeckError(ValueError):
     pass
 
 
-def inline(path, seen=()):
-    """A deck's lines with every .include replaced by the file's own lines.
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
 
-    Relative includes are taken from the including file's folder, and $ROOT
-    becomes the project's root, as signoff does for its plain decks.
-    """
+def flatten(path, root=ROOT, parents=()):
+    """A deck's text with $ROOT set and every .include read in, relative to the including file."""
     path = Path(path).resolve()
-    if path in seen:
-        raise DeckError(f"{path} includes itself")
-    lines = []
-    for line in path.read_text().splitlines():
-        match = INCLUDE.match(line)
-        if match and not match[1].startswith("/"):
-            lines += inline(path.parent / match[1], seen + (path,))
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return lines
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise DeckError(f"{path}: {error.strerror}") from None
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), text)
+    if re.search(r"(?im)^[ \t]*\.lib\b", text):
+        raise DeckError(f"{path} loads models of its own")
+
+    def inline(match):
+        name = Path(match[1])
+        included = (name if name.is_absolute() else path.parent / name).resolve()
+        if included in (*parents, path):
+            raise DeckError(f"{path} includes {included} within itself")
+        return flatten(included, root, (*parents, path)).rstrip("\n")
+
+    return INCLUDE.sub(inline, text)
 
 
-def body(path, **values):
-    """A plain bench deck without its title and its .end, so that it can follow
-    a header. The parameters given come after the deck's own defaults, and
-    ngspice keeps the last value of a parameter.
-    """
-    lines = [line for line in inline(path)[1:] if line.strip().lower() != ".end"]
-    return lines + [f".param {name} = {value}" for name, value in values.items()]
+def edit(text, edits):
+    for old, new in edits:
+        if text.count(old) != 1:
+            raise DeckError(f"the template holds '{old}' {text.count(old)} times, not once")
+        text = text.replace(old, new)
+    return text
 
+
+def link_logic(text, folder):
+    """ngspice lowers the case of a sim_args path, and Icarus then hangs on a
+    file that is not there, so the logic is linked into the run folder."""
+
+    def link(match):
+        target = Path(match[2])
+        if not target.is_file():
+            raise DeckError(f"the logic {target} is not built (make rtl)")
+        place = Path(folder) / target.name.lower()
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        return f"{match[1]}./{place.name}{match[3]}"
+
+    return COSIM_PATH.sub(link, text)
+
+
+def bench_deck(title, template, header, netlist, offset_mv, edits=()):
+    """Header, cells and template, with the header's parameters and the
+    bridge offset set again after the template's own defaults."""
+    body = edit(flatten(template), edits).split("\n", 1)[1]
+    body = re.sub(r"(?im)^\.end[ \t]*$", "", body)
+    parameters = [line for line in header.splitlines() if line.lower().startswith(".param")]
+    return "\n".join([title, header.rstrip("\n"), f".include {netlist}", body.rstrip("\n"),
+                      *parameters, f".param offset_mv={offset_mv:g}", ".end", ""])
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
 
 def run(folder, name, text):
     """Run one deck in folder with ngspice and return its output.
@@ -51,7 +87,7 @@ def run(folder, name, text):
     The output is kept beside the deck, and any error in it fails the run.
     """
     deck = Path(folder) / f"{name}.sp"
-    deck.write_text(text)
+    deck.write_text(link_logic(text, folder))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     log = Path(folder) / f"{name}.log"

@@ -11,8 +11,9 @@ With the integrator in reset, the summing node receives
 
 at coarse code c, fine code f and bridge offset x. I_coarse is the chain's
 current at every coarse code with the fine code held at 8, and I_fine the
-current at every fine code, so the fine term carries k per code times mirror
-A's current at that offset. A decision of an n-cycle window keeps its trial
+current at every fine code, rebuilt from the segment codes and the binary
+codes of the first segment, so the fine term carries k per code times
+mirror A's current at that offset. A decision of an n-cycle window keeps its trial
 bit when
 
     I(c, f, x) + noise_n < I_threshold,n
@@ -482,14 +483,8 @@ def readout_from(coarse, fine, gm, paths, noise):
 # ----------------------------------------------------------------------------
 
 def calibration_deck(header, netlist, offset_mv):
-    return "\n".join([
-        "Rembric calibration for the model",
-        f".include {header}",
-        f".include {netlist}",
-        *decks.body(ROOT / "bench" / "calibrate.sp", offset_mv=offset_mv),
-        ".end",
-        "",
-    ])
+    return decks.bench_deck("Rembric calibration for the model", ROOT / "bench" / "calibrate.sp",
+                            Path(header).read_text(), netlist, offset_mv)
 
 
 # ============================================================================

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from rembric import drift, figures, measure
+from rembric import decks, drift, figures, measure
 
 CASES = Path(__file__).parent / "cases"
 HEADER = ".option seed=1\n.temp 27\n.param vdd=1.8\n.param vref=0.9\n"
@@ -152,7 +152,7 @@ def test_flatten_reads_includes_relative_to_each_file(tmp_path):
     (tmp_path / "bench" / "top.sp").write_text("title\n.include ../spice/middle.spice\nv1 a 0 1\n")
     (tmp_path / "spice" / "middle.spice").write_text(".include 'leaf.spice'\nr1 a 0 1k\n")
     (tmp_path / "spice" / "leaf.spice").write_text('.model m d_cosim sim_args=["$ROOT/build/x.vvp"]\n')
-    text = drift.flatten(tmp_path / "bench" / "top.sp", root=tmp_path)
+    text = decks.flatten(tmp_path / "bench" / "top.sp", root=tmp_path)
     assert f'sim_args=["{tmp_path}/build/x.vvp"]' in text
     assert text.index("sim_args") < text.index("r1 a 0 1k") < text.index("v1 a 0 1")
     assert ".include" not in text
@@ -161,16 +161,16 @@ def test_flatten_reads_includes_relative_to_each_file(tmp_path):
 def test_flatten_missing_include_fails(tmp_path):
     (tmp_path / "top.sp").write_text("title\n.include absent.spice\n")
     with pytest.raises(drift.DeckError):
-        drift.flatten(tmp_path / "top.sp", root=tmp_path)
+        decks.flatten(tmp_path / "top.sp", root=tmp_path)
 
 
 def test_flatten_refuses_own_models_and_loops(tmp_path):
     (tmp_path / "models.sp").write_text("title\n.lib /some/models.spice tt\n")
     with pytest.raises(drift.DeckError):
-        drift.flatten(tmp_path / "models.sp", root=tmp_path)
+        decks.flatten(tmp_path / "models.sp", root=tmp_path)
     (tmp_path / "loop.sp").write_text("title\n.include loop.sp\n")
     with pytest.raises(drift.DeckError):
-        drift.flatten(tmp_path / "loop.sp", root=tmp_path)
+        decks.flatten(tmp_path / "loop.sp", root=tmp_path)
 
 
 def test_held_deck_from_the_gain_template():
@@ -189,9 +189,9 @@ def test_held_deck_from_the_gain_template():
 
 def test_template_edit_must_match_once():
     with pytest.raises(drift.DeckError):
-        drift.edit("vsignal a b pwl(0 0)\n", [("pwl(0 -2m 17.5u -2m 17.6u 2m)", "pwl(0 0)")])
+        decks.edit("vsignal a b pwl(0 0)\n", [("pwl(0 -2m 17.5u -2m 17.6u 2m)", "pwl(0 0)")])
     with pytest.raises(drift.DeckError):
-        drift.edit(".endc\n.endc\n", [(".endc", ".endc")])
+        decks.edit(".endc\n.endc\n", [(".endc", ".endc")])
 
 
 def test_temperature_line_must_be_single():

@@ -3,6 +3,8 @@
 # Error-and-noise model on currents with known answers
 # ============================================================================
 
+import os
+
 import numpy as np
 import pytest
 
@@ -181,3 +183,16 @@ def test_fine_currents_are_rebuilt_from_segments_and_binary_codes():
     assert rebuilt[121] - rebuilt[120] == pytest.approx((bent[121] - bent[120]) * NANO, rel=0.01)
     with pytest.raises(measure.MeasureError):
         model.fine_currents(codes[::16] * NANO, codes[:8] * NANO, 127 * NANO)
+
+
+def test_a_deck_whose_simulator_reports_an_error_fails(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'fine_check_uv = 1'\necho 'Error: unknown subckt: fine_dac'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    with pytest.raises(model.decks.DeckError):
+        model.decks.run(tmp_path, "broken", "title\n.end\n")
+    fake.write_text("#!/bin/sh\necho 'fine_check_uv = 1'\n")
+    assert "fine_check_uv" in model.decks.run(tmp_path, "clean", "title\n.end\n")

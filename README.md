@@ -60,7 +60,7 @@ takes 154 clock cycles at 1 MHz.
 ## 2 Results
 
 The table below gives the figures of the whole readout from one whole
-`signoff run` of `signoff/rembric.toml` in CI on a clean clone, with the bench of
+`signoff run` of `signoff/rembric.toml` in CI on a clean clone of commit f8a8b0e, with the bench of
 each figure beside it. trim_core is simulated from its extracted layout and
 every other block from its schematic. The corners are tt (1.8 V, 27 C),
 slow_cold (ss, 1.7 V, -40 C, passives high) and fast_hot (ff, 1.95 V, 85 C,
@@ -94,6 +94,12 @@ given.
 | cal_error at +45 mV of offset (project row) | asserted | asserted | tt, range |
 | trim_core alone: supply move per 10 mV (own configuration) | <= 5 uV | 4.6 uV worst | fast_hot, trim_core supply |
 | trim_core DRC and LVS | 0 errors, match | 0 errors, match; 58,211 um2 | signoff/trim_core.toml |
+| Model against transistors on the residual offset | <= 30 uV | 1.29 uV worst, the transistors' codes in all six cases | fast_hot +20 mV, model |
+| Model's residual every 0.05 mV over +/-20 mV (project rows) | <= 100 uV, 50 uV at tt | 18.3 uV worst (tt), 23.4 uV worst of 20 samples, no cal_error | model_range |
+| Residual with the 27 C code held at -40 C / 85 C (stretch) | <= 250 uV | 119.3 / 109.6 uV worst | tt +20 mV, drift |
+| Failed checks of the logic bench / unknown outputs after reset | 0 / 0 | 0 of 3,950,704 / 0 | logic |
+| cal_fsm routing violations, setup and hold slack at slow / fast | 0, >= 0 ns | 0; setup 296.1 / 298.8 ns, hold 0.586 / 0.153 ns | flow |
+| Planted faults (bias start-up, oversized fine bit, fine hold 0, gate swap in layout) | caught | all four caught | faults |
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending` with their best figure. The corner crossings (ss at -40 C
@@ -121,8 +127,13 @@ Everything that CI runs (packages, netlists, the layout, unit tests, then
 
     bash .ci/run
 
-The test command that it calls is `make check`. `make crossings` runs the
-corner crossings, outside CI.
+The test command that it calls is `make check`. Longer runs are make
+targets outside CI, and their results are recorded in `doc/`:
+`make crossings` runs the corner crossings, `make linearity-sweep` the
+transient linearity sweep, and `make plots` remakes the datasheet's plots
+from a whole `signoff run` (it installs matplotlib into build/venv).
+`make logic` and `make flow` run the logic bench and the OpenROAD flow on
+their own.
 
 ## 4 Ports
 
@@ -152,14 +163,17 @@ difference of the two held levels divided by the gain.
 
 ## 5 Verification
 
-Each bench is a plain ngspice deck in `bench/`, or, where a code search is
-needed, a deck that `rembric/chain.py` writes and runs. The benches print
-their figures as `name = value`, and `signoff/rembric.toml` holds them to the
-specification's rows, copied from the locked limits, and to the project's
-own rows. The measurements written here (residual offset, gain, supply
-current, loop gain by double injection, phase margin, window-weighted noise,
-nonlinearity, coverage, DAC steps) have known-answer tests in `tests/`, and
-cal_fsm has an Icarus testbench there.
+Each bench is a plain ngspice deck in `bench/`, or, where a code search or
+several simulations are needed, a command in `rembric/` that writes its
+decks through signoff's model header and netlist and runs them. The benches
+print their figures as `name = value`, and `signoff/rembric.toml` holds them
+to the specification's rows, copied from the locked limits, and to the
+project's own rows. The measurements written here (residual offset, gain,
+supply current, loop gain by double injection, phase margin, window-weighted
+noise, nonlinearity, coverage, DAC steps, the model's search and its
+parameters, drift, logic and flow figures) have known-answer tests in
+`tests/`, and cal_fsm has an Icarus testbench there as well as the logic
+bench.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -173,6 +187,11 @@ cal_fsm has an Icarus testbench there.
 | stability | Double injection at each loop's 0 V probe, in place, at the codes found for the offset | five phase margins, output margin |
 | startup | Supply ramp from 0 V against a run from the operating point | bias_ratio |
 | dac_steps | Bias, reference, both DACs and trim_core, coarse steps from bit and segment weights | coarse_over_fine, supply_move_uv |
+| model | Decision path (integrator and comparator) and signal chain into a held summing node, the model's search without noise, and one whole-readout calibration at the same corner and offset | error_uv, the model's and the transistors' codes and residuals, the noisy spread |
+| model_range | The same block simulations and the model's search every 0.05 mV from -20 to +20 mV | residual_uv, range_errors |
+| drift | Calibration at 27 C, then the code loaded at -40 C and at 85 C | cold_residual_uv, hot_residual_uv |
+| logic | Self-checking Icarus bench of cal_fsm around a behavioural readout, and the reset test | failures, unknown_outputs |
+| flow | cal_fsm through the OpenROAD flow on sky130hd, slow and fast corners, 5 % derate | route_violations, setup and hold slack |
 | trim_core supply (own configuration) | Extracted trim_core with the fine DAC, supply moved by 10 mV | supply_move_uv |
 
 The noise figure is an estimate from .noise, because ngspice's devices are
@@ -186,9 +205,12 @@ binning of multi-finger devices kept by `wnflag`, because that mode solves
 every DC sweep point from scratch. One whole-readout calibration then takes
 58 s at tt, 68 s at slow_cold and 74 s at fast_hot on one thread
 (`signoff sim`, +20 mV). The whole `.ci/run` on a clean
-clone took 15 minutes on this 8-core machine and 115 CPU-minutes, so a
-2-core machine needs about 60 minutes, inside CI's 120-minute limit. The
-whole-readout calibrations take about half of it.
+clone of commit f8a8b0e took 19 minutes on this 8-core machine and 143
+CPU-minutes, so a 2-core machine needs about 72 minutes, inside CI's
+120-minute limit. The whole-readout calibrations take about half of it.
+The DC chain benches take their fine trials by operating point, because
+at slow_cold a fine-code DC sweep of the readout core needs gmin stepping
+at most points (`doc/design_notes.rst`, 8.1).
 
 ## 6 Layout of the repository
 
@@ -198,8 +220,9 @@ whole-readout calibrations take about half of it.
 | spice/ | Hand-written levels above the leaves (transconductor, dac_reference, integrator, readout) |
 | layout/ | Magic script that draws trim_core, and the script that renders doc/trim_core_layout.png |
 | rtl/ | cal_fsm and its d_cosim wrapper |
-| bench/ | Sign-off benches and their fixtures; bench/block holds each block's own bench |
-| rembric/ | Bench post-processing, the chain bench and the DAC step bench |
+| bench/ | Sign-off benches and their fixtures; bench/block holds each block's own bench, bench/logic the logic bench and reset test |
+| rembric/ | Bench post-processing, the chain, DAC step, drift, logic and flow benches, and the error-and-noise model (model.py) |
+| flow/ | OpenROAD flow settings, SDC and slack script of cal_fsm |
 | signoff/ | Sign-off configurations, locked limits, the pending list and the crossings |
 | tests/ | Unit tests of the measurements and of cal_fsm, cases in tests/cases, planted faults in tests/faults |
-| doc/ | Design review, design notes, the crossings record and the layout picture |
+| doc/ | Datasheet, design review, design notes, the crossings and linearity-sweep records, the plots and their generator (plots.py) |
