@@ -117,7 +117,7 @@ vref                            0.9 V
 ----------------------------
 
 Unless a figure names another run, it comes from the whole ``signoff run``
-of ``signoff/rembric.toml`` in CI on a clean clone of commit f8a8b0e. In
+of ``signoff/rembric.toml`` in CI on a clean clone of commit 190eabc. In
 that run trim_core is simulated from its extracted layout (wiring
 capacitance) and every other block from its schematic, and mismatch runs
 use fixed seeds at tt. Figures marked "model" come from the error-and-noise
@@ -152,9 +152,11 @@ cal_error at +45 mV                             asserted         asserted (tt), 
 
 The plot below gives the residual over the whole offset range. The lines
 are the model's noiseless calibration every 0.05 mV at each corner, and the
-circles the whole-readout calibrations at seven offsets. Both stay within
-one fine step of zero, and no offset in the range ends with cal_error
-(model_range, every corner and 20 samples).
+circles the whole-readout calibrations at seven offsets. The search ends
+on the side where the summing current is still too low, so the residual is
+positive and at most about one fine step (18.3 uV worst at the corners), and
+no offset in the range ends with cal_error (model_range, every corner and
+20 samples).
 
 .. image:: residual_offset.png
 

@@ -60,7 +60,7 @@ takes 154 clock cycles at 1 MHz.
 ## 2 Results
 
 The table below gives the figures of the whole readout from one whole
-`signoff run` of `signoff/rembric.toml` in CI on a clean clone of commit f8a8b0e, with the bench of
+`signoff run` of `signoff/rembric.toml` in CI on a clean clone of commit 190eabc, with the bench of
 each figure beside it. trim_core is simulated from its extracted layout and
 every other block from its schematic. The corners are tt (1.8 V, 27 C),
 slow_cold (ss, 1.7 V, -40 C, passives high) and fast_hot (ff, 1.95 V, 85 C,
@@ -101,8 +101,9 @@ given.
 | cal_fsm routing violations, setup and hold slack at slow / fast | 0, >= 0 ns | 0; setup 296.1 / 298.8 ns, hold 0.586 / 0.153 ns | flow |
 | Planted faults (bias start-up, oversized fine bit, fine hold 0, gate swap in layout) | caught | all four caught | faults |
 
-Rows that are not met, and parts not built yet, are listed in
-`signoff/pending` with their best figure. The corner crossings (ss at -40 C
+Every row is met in that run, and both configurations end SIGNOFF PASS.
+Findings left open are listed in `signoff/pending` with their best figures.
+The datasheet, with the main curves and the layout, is `doc/datasheet.rst`. The corner crossings (ss at -40 C
 with nominal passives, ff at 1.7 V and 85 C, and passives crossed against
 transistors at both temperature ends) are recorded in `doc/crossings.rst`.
 
@@ -110,7 +111,8 @@ transistors at both temperature ends) are recorded in `doc/crossings.rst`.
 
 The project needs the machine's tools on PATH: ngspice 45 (with d_cosim and
 Icarus's ivlng library), Icarus Verilog 13, xschem, Magic with the SKY130 kit
-under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off command
+under `$PDK_ROOT`, Yosys and OpenROAD with the flow scripts at `$FLOW_HOME`
+(for the flow of cal_fsm), KLayout, Python 3 with NumPy, and `signoff`, the sign-off command
 of this design environment. `signoff` judges every bench against the
 specification's limits, runs DRC and LVS on the drawn trim_core, and its
 last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -205,8 +207,8 @@ binning of multi-finger devices kept by `wnflag`, because that mode solves
 every DC sweep point from scratch. One whole-readout calibration then takes
 58 s at tt, 68 s at slow_cold and 74 s at fast_hot on one thread
 (`signoff sim`, +20 mV). The whole `.ci/run` on a clean
-clone of commit f8a8b0e took 19 minutes on this 8-core machine and 143
-CPU-minutes, so a 2-core machine needs about 72 minutes, inside CI's
+clone of commit 190eabc took 17 minutes on this 8-core machine and 132
+CPU-minutes, so a 2-core machine needs about 66 minutes, inside CI's
 120-minute limit. The whole-readout calibrations take about half of it.
 The DC chain benches take their fine trials by operating point, because
 at slow_cold a fine-code DC sweep of the readout core needs gmin stepping
