@@ -5,14 +5,12 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from rembric import figures, measure
+from rembric import decks, figures, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 WINDOW = 10e-6
@@ -146,20 +144,26 @@ def control(kind, offset_mv):
     return "\n".join(lines)
 
 
-def deck(kind, header, netlist, offset_mv, supply):
+def deck_text(title, header, netlist, fixture, offset_mv, supply, control_text):
+    """A chain deck: models, cells, fixture, the code sources and a control block."""
     return "\n".join([
-        f"Rembric signal chain, {kind}",
+        title,
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT}/bench/chain_fixture.spice",
+        f".include {ROOT}/bench/{fixture}",
         f".param offset_mv = {offset_mv}",
         *code_sources(supply),
         ".control",
-        control(kind, offset_mv),
+        control_text,
         ".endc",
         ".end",
         "",
     ])
+
+
+def deck(kind, header, netlist, offset_mv, supply):
+    return deck_text(f"Rembric signal chain, {kind}", header, netlist, "chain_fixture.spice", offset_mv, supply,
+                     control(kind, offset_mv))
 
 
 # ----------------------------------------------------------------------------
@@ -228,9 +232,9 @@ def linearity_figures(folder):
     return {"nonlinearity_pct": measure.nonlinearity(values[:, 0], values[:, 1])}
 
 
-def noise_figures(folder):
-    """Window noise from each lower band edge, and the white and flicker shares
-    of the figure from 1 mHz."""
+def noise_table(folder):
+    """Frequencies and input noise density of a noise run, which must span
+    NOISE_START to 1 MHz at 10 points a decade or more."""
     values = table(folder, "input_noise", 2)
     frequency, density = values[:, 0], values[:, 1]
     if not frequency[0] <= NOISE_START * 1.001 or not frequency[-1] >= 1e6:
@@ -239,6 +243,13 @@ def noise_figures(folder):
     decades = np.log10(frequency[-1] / frequency[0])
     if frequency.size < 10 * decades:
         raise measure.MeasureError(f"{frequency.size} noise points over {decades:.1f} decades, under 10 a decade")
+    return frequency, density
+
+
+def noise_figures(folder):
+    """Window noise from each lower band edge, and the white and flicker shares
+    of the figure from 1 mHz."""
+    frequency, density = noise_table(folder)
     result = {}
     for name, edge in NOISE_EDGES.items():
         band = frequency >= edge * 0.999
@@ -278,17 +289,14 @@ def main(argv=None):
         print(f"chain: the signoff environment is incomplete ({error})", file=sys.stderr)
         return 2
 
-    path = folder / f"chain_{arguments.kind}.sp"
-    path.write_text(deck(arguments.kind, header, netlist, offset_mv, supply))
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = folder / f"chain_{arguments.kind}.log"
-    log.write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted|singular matrix", run.stdout + run.stderr):
-        print(f"chain: ngspice failed, see {log}", file=sys.stderr)
+    try:
+        output = decks.run(folder, f"chain_{arguments.kind}", deck(arguments.kind, header, netlist, offset_mv, supply))
+    except decks.DeckError as error:
+        print(f"chain: {error}", file=sys.stderr)
         return 1
 
     try:
-        found = figures.parse(run.stdout)
+        found = figures.parse(output)
         if arguments.kind != "trim":
             for name in ("coarse_code", "fine_code"):
                 figures.emit(name, figures.require(found, [name])[0])

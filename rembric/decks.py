@@ -10,8 +10,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"""(?im)^[ \t]*\.inc(?:lude)?[ \t]+['"]?([^'"\s]+)['"]?[ \t]*$""")
 COSIM_PATH = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")')
-FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|singular matrix|Timestep too small|"
-                    r"Unable to open input file|^Undefined parameter|^Too (few|many) parameters for subcircuit")
+# Any of these makes a run worthless. A measure that fails keeps its last
+# value, so "failed!" is refused too.
+FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
+                    r"failed!|no such vector|unable to open|undefined parameter|"
+                    r"^too (few|many) parameters for subcircuit")
 
 
 class DeckError(ValueError):

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from rembric import figures, measure, post
-from rembric.decks import DeckError, link_logic
+from rembric.decks import FAILED, DeckError, link_logic
 from rembric.decks import bench_deck as deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,8 +31,6 @@ HELD_NAMES = ["level_low_v", "hold_low_v", "level_high_v", "hold_high_v", "step_
 
 TEMPERATURE_LINE = re.compile(r"(?im)^\.temp[ \t]+(\S+)[ \t]*$")
 ANALYSIS_TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
-                     r"failed!|no such vector|unable to open|undefined parameter")
 
 
 # ----------------------------------------------------------------------------
@@ -66,7 +64,7 @@ def held_edits(code):
 
 def check_log(text, temperature):
     """The log of one run, refused on any ngspice error or a run at another temperature."""
-    failure = FAILURE.search(text)
+    failure = FAILED.search(text)
     if failure:
         line = text[text.rfind("\n", 0, failure.start()) + 1:].split("\n", 1)[0].strip()
         raise DeckError(f"ngspice: {line}")

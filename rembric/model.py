@@ -225,19 +225,8 @@ def chain_control(kind, offset_mv):
 
 
 def chain_deck(kind, header, netlist, offset_mv, supply):
-    return "\n".join([
-        f"Rembric chain for the model, {kind}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/bench/sum_fixture.spice",
-        f".param offset_mv = {offset_mv}",
-        *chain.code_sources(supply),
-        ".control",
-        chain_control(kind, offset_mv),
-        ".endc",
-        ".end",
-        "",
-    ])
+    return chain.deck_text(f"Rembric chain for the model, {kind}", header, netlist, "sum_fixture.spice",
+                           offset_mv, supply, chain_control(kind, offset_mv))
 
 
 def code_table(folder, name):
@@ -466,8 +455,7 @@ def decision_paths(found):
 def decision_noise(folder, transconductance):
     """Current noise of each window, from the chain's input noise from 1 mHz
     weighted by the window's sinc squared."""
-    values = chain.table(folder, "input_noise", 2)
-    frequency, density = values[:, 0], values[:, 1]
+    frequency, density = chain.noise_table(folder)
     return {cycles: transconductance * measure.window_noise(frequency, density, cycles * CLOCK)
             for cycles in (COARSE_CYCLES, FINE_CYCLES)}
 
@@ -559,9 +547,17 @@ def offset_range(arguments):
     print_blocks(readout, paths)
 
     base = chain.table(folder, "base", 2)
+    # np.interp holds the end values beyond its grid, so the grids must reach
+    # both ends of the range.
+    limit = RANGE_LIMIT_MV * 1e-3
+    if not (base[0, 0] <= -limit * 0.9999 and base[-1, 0] >= limit * 0.9999):
+        raise measure.MeasureError(f"the base sweep spans {base[0, 0]:.4g} to {base[-1, 0]:.4g} V, "
+                                   f"not the whole range")
     low, high = chain.table(folder, "ends0", 2), chain.table(folder, "ends127", 2)
     if low.shape != high.shape or not np.allclose(low[:, 0], high[:, 0]):
         raise measure.MeasureError("the sweeps of the fine ends differ in their offsets")
+    if not (low[0, 0] <= -limit * 0.9999 and low[-1, 0] >= limit * 0.9999):
+        raise measure.MeasureError("the sweeps of the fine ends do not reach both ends of the range")
     model = Range(readout, base[:, 0], base[:, 1], low[:, 0], high[:, 1] - low[:, 1])
     offsets = np.round(np.arange(-RANGE_LIMIT_MV, RANGE_LIMIT_MV + RANGE_STEP_MV / 2, RANGE_STEP_MV), 6)
     results = sweep_range(model, offsets * 1e-3)

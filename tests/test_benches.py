@@ -3,7 +3,6 @@
 # Post-processing of stability, start-up, supply-step and chain benches
 # ============================================================================
 
-import math
 
 import numpy as np
 import pytest

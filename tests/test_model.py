@@ -196,3 +196,20 @@ def test_a_deck_whose_simulator_reports_an_error_fails(tmp_path, monkeypatch):
         model.decks.run(tmp_path, "broken", "title\n.end\n")
     fake.write_text("#!/bin/sh\necho 'fine_check_uv = 1'\n")
     assert "fine_check_uv" in model.decks.run(tmp_path, "clean", "title\n.end\n")
+
+
+def test_the_model_chain_is_wired_as_the_readout_core():
+    # The model's chain fixture repeats readout_core's signal chain without
+    # the integrator and the comparator, so the two must not drift apart.
+    def instances(path, names):
+        found = {}
+        for line in (model.ROOT / path).read_text().splitlines():
+            words = line.split()
+            if words and words[0] in names:
+                found[words[0]] = ["0" if word == "vss" else word for word in words[1:]]
+        return found
+
+    names = {"xbias", "xreference", "xgm", "xtrim", "xfine", "xcoarse"}
+    core = instances("spice/readout.spice", names)
+    assert set(core) == names
+    assert instances("bench/sum_fixture.spice", names) == core
