@@ -117,7 +117,7 @@ vref                            0.9 V
 ----------------------------
 
 Unless a figure names another run, it comes from the whole ``signoff run``
-of ``signoff/rembric.toml`` in CI on a clean clone of commit 190eabc. In
+of ``signoff/rembric.toml`` in CI on a clean clone of commit 7ece831. In
 that run trim_core is simulated from its extracted layout (wiring
 capacitance) and every other block from its schematic, and mismatch runs
 use fixed seeds at tt. Figures marked "model" come from the error-and-noise

@@ -498,7 +498,7 @@ a calibration ends with the coarse code at 0 or 127 or the fine code at 0 or
 8.1 Fine sweeps that need gmin stepping at slow_cold
    At slow_cold almost every point of a fine-code DC sweep needs dynamic
    gmin stepping, about 3.5 s a point: the trim bench's sweep at -20 mV took
-   7.6 minutes with 126 steppings, and a search that took its fine currents
+   7.6 minutes with 126 steppings in the CI run on commit 3eb0c0a, and a search that took its fine currents
    from one sweep instead of seven operating points ran for minutes where
    it had taken seconds at tt. A binary-only sweep of codes 8 to 15 fails
    the same way, with the comparator or the integrator removed, and with
@@ -521,7 +521,8 @@ a calibration ends with the coarse code at 0 or 127 or the fine code at 0 or
 8.3 Fine currents at the ends of the offset range
    The range bench first swept every fine code at -20, 0 and +20 mV. A
    single fine sweep at 0 mV scaled by the fine span's ratio gives every
-   code at +/-20 mV within 0.13 uV (tt), because every fine current from
+   code at +/-20 mV within 0.13 uV (tt, signoff sim of the range bench with
+   all three sweeps), because every fine current from
    code 8 moves with mirror A's current. The span is now taken at three
    offsets.
 
@@ -531,7 +532,8 @@ a calibration ends with the coarse code at 0 or 127 or the fine code at 0 or
    at 17.9 uV: the search still reaches every level, because the codes below
    the segment then hold the levels above it. The planted circuit fault is
    an oversized binary bit instead, which leaves four levels of every
-   segment unreached (86.1 uV at tt, against 50 uV).
+   segment unreached (86.1 uV at tt, against 50 uV). Both figures come from
+   signoff sim of the range bench on a patched copy.
 
 8.5 Bisection variables of the decision bench
    ngspice refused ``let const.name = ...`` for a vector that did not exist
@@ -547,7 +549,7 @@ a calibration ends with the coarse code at 0 or 127 or the fine code at 0 or
 
 8.7 Held-code drift away from mirror B's level
    The drift bench's held residuals were 119 uV at -40 C and 110 uV at
-   85 C at +20 mV (fine code 12). Held at 0 mV, coarse 64 and fine 27, where
+   85 C at +20 mV (fine code 12, signoff sim on commit 4583034). Held at 0 mV, coarse 64 and fine 27, where
    mirror A matches mirror B, the offset still moves by -72 uV and +75 uV,
    so part of the drift does not depend on the code, and the part that does
    (about 16 % of a fine step a code) vanishes near fine codes 50 to 55, not

@@ -186,7 +186,7 @@ trim_core extracted, unless it is marked "first CI", which had no layout.
      - CI did not close at the plan's own ceilings.
      - Offset-range rows share the +/-20 mV runs; the supply move comes from supply_step; coarse steps by superposition; DC points without HSPICE mode.
      - The CI wall time and CPU-minutes in the README.
-     - 17 minutes on eight cores and 132 CPU-minutes with the model, drift, logic and flow benches (CI). One calibration takes 58 s at tt, 68 s at slow_cold and 74 s at fast_hot, above the plan's 60 s at the two extreme corners, which is listed as open.
+     - 17 minutes on eight cores and 133 CPU-minutes with the model, drift, logic and flow benches (CI). One calibration takes 58 s at tt, 68 s at slow_cold and 74 s at fast_hot, above the plan's 60 s at the two extreme corners, which is listed as open.
    * - DR25
      - minor
      - The supply-move row cannot hold in mismatch, since the op-amps' own offset moves with the ratiometric trim.

@@ -60,7 +60,7 @@ takes 154 clock cycles at 1 MHz.
 ## 2 Results
 
 The table below gives the figures of the whole readout from one whole
-`signoff run` of `signoff/rembric.toml` in CI on a clean clone of commit 190eabc, with the bench of
+`signoff run` of `signoff/rembric.toml` in CI on a clean clone of commit 7ece831, with the bench of
 each figure beside it. trim_core is simulated from its extracted layout and
 every other block from its schematic. The corners are tt (1.8 V, 27 C),
 slow_cold (ss, 1.7 V, -40 C, passives high) and fast_hot (ff, 1.95 V, 85 C,
@@ -207,7 +207,7 @@ binning of multi-finger devices kept by `wnflag`, because that mode solves
 every DC sweep point from scratch. One whole-readout calibration then takes
 58 s at tt, 68 s at slow_cold and 74 s at fast_hot on one thread
 (`signoff sim`, +20 mV). The whole `.ci/run` on a clean
-clone of commit 190eabc took 17 minutes on this 8-core machine and 132
+clone of commit 7ece831 took 17 minutes on this 8-core machine and 133
 CPU-minutes, so a 2-core machine needs about 66 minutes, inside CI's
 120-minute limit. The whole-readout calibrations take about half of it.
 The DC chain benches take their fine trials by operating point, because
