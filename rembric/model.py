@@ -13,16 +13,21 @@ at coarse code c, fine code f and bridge offset x. I_coarse is the chain's
 current at every coarse code with the fine code held at 8, and I_fine the
 current at every fine code, rebuilt from the segment codes and the binary
 codes of the first segment, so the fine term carries k per code times
-mirror A's current at that offset. A decision of an n-cycle window keeps its trial
-bit when
+mirror A's current at that offset. A decision of an n-cycle window keeps its
+trial when
 
-    I(c, f, x) + noise_n < I_threshold,n
+    I_window + n_common + n_new,n < I_threshold,n
 
-where I_threshold,n is the test current at which the integrator and the
-auto-zeroed comparator turn their decision, and noise_n is the chain's input
-noise over the window, times G. After the search the measured residual is
+where I_window is the mean current over the window, I_threshold,n the test
+current at which the integrator and the auto-zeroed comparator turn their
+decision, n_common the noise below 1 kHz, which is one draw for a whole
+calibration and the reading after it, and n_new,n the rest of the window's
+noise with the integrator op-amp's and the comparator's, drawn afresh for
+every decision. A fine decision at trial t holds code t - 1 for the first
+half of its window and t for the second, so I_window is the current half a
+fine step below t. After the search the residual that a reading sees is
 
-    v_residual = -(I(c, f, x) - I_measure) / G
+    v_residual = -(I(c, f, x) + n_common - I_measure) / G
 
 with G the chain's transconductance and I_measure the current for which a
 10-cycle measurement ramps by nothing.
@@ -36,16 +41,18 @@ from pathlib import Path
 
 import numpy as np
 
-from rembric import chain, decks, figures, measure, post
+from rembric import chain, constants, decks, figures, measure, post
 
 ROOT = decks.ROOT
-CODES = 128
+CODES = 2 ** constants.CODE_BITS
 TOP = CODES - 1
-FINE_HOLD = chain.FINE_HOLD
+FINE_HOLD = constants.FINE_HOLD
+FINE_FIRST = constants.FINE_FIRST
+FINE_MOVES = tuple(constants.FINE_MOVES)
 CLOCK = 1e-6
-COARSE_CYCLES = 4
-FINE_CYCLES = 10
-MEASURE_CYCLES = 10
+COARSE_CYCLES = constants.COARSE_WINDOW
+FINE_CYCLES = constants.FINE_WINDOW
+MEASURE_CYCLES = constants.FINE_WINDOW
 
 # Range bench
 RANGE_LIMIT_MV = 20.0
@@ -55,13 +62,17 @@ ENDS_STEP_MV = 20.0
 
 # Fine DAC: three binary bits and fifteen thermometer segments of eight
 # units. Code 71 is rebuilt from its parts and compared with its own run.
-SEGMENT = 8
+SEGMENT = constants.FINE_SEGMENT
 CHECK_CODE = 71
 CHECK_UV = 3.0
 
-# Noisy searches
+# Noisy searches. Noise below COMMON_HZ is one draw for a calibration and
+# the reading after it; the rest is drawn afresh for every decision.
 TRIALS = 1000
 APART_UV = 30.0
+COMMON_HZ = 1e3
+SHARE_TRIALS = 100000
+SHARE_LIMITS_UV = (50.0, 100.0)
 
 # Decision bench: bracket and halvings of the test current, in nA drawn
 # out of the summing node
@@ -83,18 +94,14 @@ class Readout:
     threshold: dict
     measure_current: float
     noise: dict
+    common: float = 0.0
 
     def current(self, coarse, fine):
         return self.coarse_current[coarse] + self.fine_current[fine] - self.fine_current[FINE_HOLD]
 
-    def keeps(self, current, cycles, rng):
-        """One decision: the trial bit stays while the summing current is too low."""
-        noise = self.noise[cycles] * rng.standard_normal() if rng is not None else 0.0
-        return current + noise < self.threshold[cycles]
-
-    def residual(self, coarse, fine):
-        """Input-referred offset that a measurement reads, in volts."""
-        return -(self.current(coarse, fine) - self.measure_current) / self.transconductance
+    def residual(self, coarse, fine, common=0.0):
+        """Input-referred offset that a reading sees, in volts."""
+        return -(self.current(coarse, fine) + common - self.measure_current) / self.transconductance
 
 
 @dataclass(frozen=True)
@@ -105,33 +112,53 @@ class Result:
     residual: float
 
 
-def search(readout, rng=None):
-    """cal_fsm's two successive-approximation searches.
+def search_codes(current, count, readout, rng=None):
+    """cal_fsm's coarse and fine searches for count calibrations at once.
 
-    The coarse search runs with the fine code held at 8 and 4-cycle windows,
-    then the fine search from 64 with 10-cycle windows. cal_error is set when
-    either code ends at 0 or 127.
+    current(coarse, fine) gives each calibration's summing current at its
+    codes. The coarse search is a binary one with the fine code held at 8
+    and 4-cycle windows. The fine search starts at 64 and moves its trial up
+    or down by each of FINE_MOVES, then a last decision keeps t or t - 1; its
+    windows hold t - 1 for their first half. cal_error is set when either
+    code ends at 0 or 127. Without rng every draw is zero.
     """
-    coarse = 0
-    for bit in range(6, -1, -1):
+    def draw(sigma):
+        return sigma * rng.standard_normal(count) if rng is not None else 0.0
+
+    common = draw(readout.common)
+
+    def keeps(window_current, cycles):
+        return window_current + common + draw(readout.noise[cycles]) < readout.threshold[cycles]
+
+    coarse = np.zeros(count, dtype=int)
+    hold = np.full(count, FINE_HOLD)
+    for bit in range(constants.CODE_BITS - 1, -1, -1):
         trial = coarse | 1 << bit
-        if readout.keeps(readout.current(trial, FINE_HOLD), COARSE_CYCLES, rng):
-            coarse = trial
+        coarse = np.where(keeps(current(trial, hold), COARSE_CYCLES), trial, coarse)
 
-    fine = 0
-    for bit in range(6, -1, -1):
-        trial = fine | 1 << bit
-        if readout.keeps(readout.current(coarse, trial), FINE_CYCLES, rng):
-            fine = trial
+    trial = np.full(count, FINE_FIRST)
+    for move in FINE_MOVES:
+        window = (current(coarse, trial - 1) + current(coarse, trial)) / 2
+        trial = np.clip(np.where(keeps(window, FINE_CYCLES), trial + move, trial - move), 1, TOP)
+    window = (current(coarse, trial - 1) + current(coarse, trial)) / 2
+    fine = np.where(keeps(window, FINE_CYCLES), trial, trial - 1)
 
-    error = coarse in (0, TOP) or fine in (0, TOP)
-    return Result(coarse, fine, error, readout.residual(coarse, fine))
+    error = (coarse == 0) | (coarse == TOP) | (fine == 0) | (fine == TOP)
+    return coarse, fine, error, common + np.zeros(count)
+
+
+def search(readout, rng=None):
+    """One calibration of the readout, noiseless without rng."""
+    coarse, fine, error, common = search_codes(readout.current, 1, readout, rng)
+    return Result(int(coarse[0]), int(fine[0]), bool(error[0]),
+                  float(readout.residual(coarse[0], fine[0], common[0])))
 
 
 def spread(readout, trials, seed):
-    """Residuals of noisy searches, with fixed seeds."""
+    """Residuals of noisy calibrations at one offset, with a fixed seed."""
     rng = np.random.default_rng(seed)
-    return np.array([search(readout, rng).residual for _ in range(trials)])
+    coarse, fine, _, common = search_codes(readout.current, trials, readout, rng)
+    return readout.residual(coarse, fine, common)
 
 
 # ----------------------------------------------------------------------------
@@ -154,17 +181,52 @@ class Range:
     span_offsets: np.ndarray
     span: np.ndarray
 
+    def shift_and_scale(self, offsets):
+        """Move of the base current and scale of the fine span at each offset (volts)."""
+        offsets = np.asarray(offsets, dtype=float)
+        shift = np.interp(offsets, self.base_offsets, self.base) - np.interp(0.0, self.base_offsets, self.base)
+        scale = np.interp(offsets, self.span_offsets, self.span) / np.interp(0.0, self.span_offsets, self.span)
+        return shift, scale
+
     def at(self, offset):
         """The readout at one bridge offset (volts)."""
-        shift = np.interp(offset, self.base_offsets, self.base) - np.interp(0.0, self.base_offsets, self.base)
-        scale = np.interp(offset, self.span_offsets, self.span) / np.interp(0.0, self.span_offsets, self.span)
+        shift, scale = self.shift_and_scale(offset)
         fine = self.readout.fine_current
         return replace(self.readout, coarse_current=self.readout.coarse_current + shift,
                        fine_current=fine[FINE_HOLD] + scale * (fine - fine[FINE_HOLD]))
 
+    def current(self, offsets):
+        """Summing current at given codes for calibrations at these offsets."""
+        shift, scale = self.shift_and_scale(offsets)
+        coarse, fine = self.readout.coarse_current, self.readout.fine_current
+        return lambda c, f: coarse[c] + shift + scale * (fine[f] - fine[FINE_HOLD])
+
 
 def sweep_range(model, offsets):
-    return [search(model.at(offset)) for offset in offsets]
+    """Noiseless calibrations at each offset (volts)."""
+    offsets = np.asarray(offsets, dtype=float)
+    current = model.current(offsets)
+    coarse, fine, error, common = search_codes(current, offsets.size, model.readout)
+    residuals = -(current(coarse, fine) + common - model.readout.measure_current) / model.readout.transconductance
+    return [Result(int(c), int(f), bool(e), float(r)) for c, f, e, r in zip(coarse, fine, error, residuals)]
+
+
+def noisy_residuals(model, trials, seed, limit):
+    """Residuals of noisy calibrations, each at a bridge offset drawn evenly
+    over +/-limit (volts), with a fixed seed."""
+    rng = np.random.default_rng(seed)
+    offsets = rng.uniform(-limit, limit, trials)
+    current = model.current(offsets)
+    coarse, fine, _, common = search_codes(current, trials, model.readout, rng)
+    return -(current(coarse, fine) + common - model.readout.measure_current) / model.readout.transconductance
+
+
+def share_above(residuals, limit):
+    """Share of calibrations whose residual magnitude exceeds limit, in percent."""
+    residuals = np.asarray(residuals, dtype=float)
+    if residuals.size == 0 or not np.all(np.isfinite(residuals)):
+        raise measure.MeasureError("no finite residuals to take a share of")
+    return 100.0 * np.count_nonzero(np.abs(residuals) > limit) / residuals.size
 
 
 def worst_residual(offsets, results):
@@ -210,17 +272,17 @@ def chain_control(kind, offset_mv):
     lines += sweep("fine_binary", "vfine_code", 0, SEGMENT - 1, 1)
     lines += sweep("fine_check", "vfine_code", CHECK_CODE, TOP, TOP - CHECK_CODE)
 
-    if kind == "agreement":
-        lines += ["alter @vsignal[acmag] = 1",
-                  f"noise v(sense) vsignal dec {chain.NOISE_POINTS_PER_DECADE} {chain.NOISE_START:g} "
-                  f"{chain.NOISE_STOP:g} 1",
-                  "setplot previous", "wrdata input_noise.txt inoise_spectrum"]
-    else:
+    if kind == "range":
         limit = RANGE_LIMIT_MV * 1e-3
         lines += sweep("base", "vsignal", -limit, limit, f"{BASE_STEP_MV * 1e-3:g}")
         for code in (0, TOP):
             lines += chain.set_code("fine", code)
             lines += sweep(f"ends{code}", "vsignal", -limit, limit, f"{ENDS_STEP_MV * 1e-3:g}")
+        lines += [*chain.set_code("fine", FINE_HOLD), "op"]
+    lines += ["alter @vsignal[acmag] = 1",
+              f"noise v(sense) vsignal dec {chain.NOISE_POINTS_PER_DECADE} {chain.NOISE_START:g} "
+              f"{chain.NOISE_STOP:g} 1",
+              "setplot previous", "wrdata input_noise.txt inoise_spectrum"]
     return "\n".join(lines)
 
 
@@ -452,18 +514,34 @@ def decision_paths(found):
     return {cycles: decision_path(found, name, cycles) for name, cycles in DECISIONS if name != "first"}
 
 
-def decision_noise(folder, transconductance):
-    """Current noise of each window, from the chain's input noise from 1 mHz
-    weighted by the window's sinc squared."""
+def band_noise(frequency, density, window, low, high):
+    """Window noise of the part of a spectrum between low and high (Hz)."""
+    band = (frequency >= low * 0.999) & (frequency <= high * 1.001)
+    if np.count_nonzero(band) < 2:
+        raise measure.MeasureError(f"the noise run has no band from {low:g} to {high:g} Hz")
+    return measure.window_noise(frequency[band], density[band], window)
+
+
+def decision_noise(folder, transconductance, own=None):
+    """Current noise of a calibration: the part below COMMON_HZ, common to
+    every decision and the reading, and the part new in each window of 4 and
+    10 cycles, from the chain's input noise from 1 mHz weighted by the
+    window's sinc squared, with the integrator op-amp's and the comparator's
+    own input-referred noise of that window (own, volts rms) added in power."""
     frequency, density = chain.noise_table(folder)
-    return {cycles: transconductance * measure.window_noise(frequency, density, cycles * CLOCK)
-            for cycles in (COARSE_CYCLES, FINE_CYCLES)}
+    own = own or {}
+    common = transconductance * band_noise(frequency, density, FINE_CYCLES * CLOCK, 0.0, COMMON_HZ)
+    new = {}
+    for cycles in (COARSE_CYCLES, FINE_CYCLES):
+        chain_part = band_noise(frequency, density, cycles * CLOCK, COMMON_HZ, np.inf)
+        new[cycles] = transconductance * np.hypot(chain_part, own.get(cycles, 0.0))
+    return new, common
 
 
-def readout_from(coarse, fine, gm, paths, noise):
+def readout_from(coarse, fine, gm, paths, noise, common=0.0):
     return Readout(coarse_current=coarse, fine_current=fine, transconductance=gm,
                    threshold={cycles: path.threshold for cycles, path in paths.items()},
-                   measure_current=paths[FINE_CYCLES].measure_current, noise=noise)
+                   measure_current=paths[FINE_CYCLES].measure_current, noise=noise, common=common)
 
 
 # ----------------------------------------------------------------------------
@@ -511,11 +589,22 @@ def print_blocks(readout, paths):
     figures.emit("model_fine_step_uv", 1e6 * fine_step(readout))
 
 
+def own_noise(folder, header, netlist, supply):
+    """Input-referred window noise of the integrator op-amp and the comparator."""
+    return {COARSE_CYCLES: 0.0, FINE_CYCLES: 0.0}
+
+
+def print_noise(noise, common, gm):
+    figures.emit("decision_noise_coarse_uv", 1e6 * noise[COARSE_CYCLES] / gm)
+    figures.emit("decision_noise_fine_uv", 1e6 * noise[FINE_CYCLES] / gm)
+    figures.emit("common_noise_uv", 1e6 * common / gm)
+
+
 def agreement(arguments):
     folder, header, netlist, supply, seed, offset_mv = environment(True)
     paths, coarse, fine, gm = blocks("agreement", folder, header, netlist, supply, offset_mv)
-    noise = decision_noise(folder, gm)
-    readout = readout_from(coarse, fine, gm, paths, noise)
+    noise, common = decision_noise(folder, gm, own_noise(folder, header, netlist, supply))
+    readout = readout_from(coarse, fine, gm, paths, noise, common)
     print_blocks(readout, paths)
 
     model = search(readout)
@@ -530,11 +619,10 @@ def agreement(arguments):
     figures.emit("transistor_residual_uv", transistors["residual_signed_uv"])
     figures.emit("error_uv", agreement_error(1e6 * model.residual, transistors["residual_signed_uv"]))
 
-    # The transistors are noiseless in transient, so the noisy searches are
-    # printed beside the agreement and gate nothing.
+    # The transistors are noiseless in transient, so the noisy calibrations
+    # at this offset are printed beside the agreement and gate nothing.
     noisy = spread(readout, TRIALS, seed)
-    figures.emit("decision_noise_coarse_uv", 1e6 * noise[COARSE_CYCLES] / gm)
-    figures.emit("decision_noise_fine_uv", 1e6 * noise[FINE_CYCLES] / gm)
+    print_noise(noise, common, gm)
     figures.emit("noisy_spread_uv", 1e6 * np.std(noisy))
     figures.emit("noisy_worst_uv", 1e6 * np.max(np.abs(noisy)))
     figures.emit("noisy_apart_pct", 100 * np.mean(np.abs(noisy - model.residual) > APART_UV * 1e-6))
@@ -543,7 +631,8 @@ def agreement(arguments):
 def offset_range(arguments):
     folder, header, netlist, supply, seed, _ = environment(False)
     paths, coarse, fine, gm = blocks("range", folder, header, netlist, supply, 0.0)
-    readout = readout_from(coarse, fine, gm, paths, {COARSE_CYCLES: 0.0, FINE_CYCLES: 0.0})
+    noise, common = decision_noise(folder, gm, own_noise(folder, header, netlist, supply))
+    readout = readout_from(coarse, fine, gm, paths, noise, common)
     print_blocks(readout, paths)
 
     base = chain.table(folder, "base", 2)
@@ -572,6 +661,15 @@ def offset_range(arguments):
     figures.emit("worst_offset_mv", where)
     figures.emit("points", offsets.size)
     figures.emit("range_errors", sum(result.error for result in results))
+
+    # Noisy calibrations with the offset drawn evenly over the range. The
+    # residual is the one that a reading right after the calibration sees.
+    noisy = noisy_residuals(model, SHARE_TRIALS, seed, limit)
+    print_noise(noise, common, gm)
+    figures.emit("noisy_trials", noisy.size)
+    for bound in SHARE_LIMITS_UV:
+        figures.emit(f"noisy_share_{bound:g}uv_pct", share_above(noisy, bound * 1e-6))
+    figures.emit("noisy_worst_uv", 1e6 * np.max(np.abs(noisy)))
 
 
 BENCHES = {"agreement": agreement, "range": offset_range}

@@ -137,6 +137,26 @@ def test_supply_step_worst_in_both_orders(capsys):
     assert first["residual_low_uv"] == pytest.approx(-80.0, rel=1e-6)
 
 
+def test_supply_step_divides_by_the_measured_gain(capsys):
+    # 38.0 V/V and a different reset level at each point: nominal +12 uV,
+    # vdd - 10 mV -25 uV, vdd + 10 mV +41 uV, then 1 mV more at vdd + 10 mV.
+    # A nominal 47.6 V/V would read 32.7 uV at the high point.
+    values = {
+        "step_mv": 1.0,
+        "level_nominal_v": 0.9003, "hold_nominal_v": 0.900756,
+        "level_low_v": 0.8991, "hold_low_v": 0.89815,
+        "level_high_v": 0.9012, "hold_high_v": 0.902758,
+        "level_step_v": 0.9012, "hold_step_v": 0.940758,
+    }
+    post.supply_step(values, 1.8)
+    found = figures.parse(capsys.readouterr().out)
+    assert found["residual_nominal_uv"] == pytest.approx(12.0, abs=0.01)
+    assert found["residual_low_uv"] == pytest.approx(-25.0, abs=0.01)
+    assert found["residual_high_uv"] == pytest.approx(41.0, abs=0.01)
+    assert found["residual_uv"] == pytest.approx(41.0, abs=0.01)
+    assert found["shift_uv"] == pytest.approx(37.0, abs=0.01)
+
+
 def test_supply_step_missing_figure_fails():
     values = supply_step_values(0.0, 0.0)
     del values["hold_low_v"]

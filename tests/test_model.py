@@ -31,24 +31,37 @@ def ideal(offset_units, threshold_units=0.0, measure_units=0.0, noise_units=0.0)
 # Search
 # ----------------------------------------------------------------------------
 
-def test_search_ends_one_current_step_below_zero():
-    # -2724.5 + 32 x 85 + 12 - 8 = -0.5 nA, and code 13 would give +0.5 nA
-    result = model.search(ideal(-2724.5))
-    assert (result.coarse, result.fine, result.error) == (85, 12, False)
-    assert 1e6 * result.residual == pytest.approx(0.5e-9 / GM * 1e6, rel=1e-9)
-    assert 1e6 * result.residual == pytest.approx(17.4825, abs=1e-3)
+def test_search_ends_on_the_nearest_fine_code():
+    # -2724.8 + 32 x 85 = -4.8 nA at fine 8, so coarse 85; the fine code
+    # then leaves f - 12.8 nA, nearest zero at 13 (+0.2 nA), where the
+    # truncating search of the first circuit stopped at 12 (-0.8 nA).
+    result = model.search(ideal(-2724.8))
+    assert (result.coarse, result.fine, result.error) == (85, 13, False)
+    assert 1e6 * result.residual == pytest.approx(-6.993, abs=1e-3)
+    below = model.search(ideal(-2724.2))
+    assert (below.coarse, below.fine) == (85, 12)
+    assert 1e6 * below.residual == pytest.approx(6.993, abs=1e-3)
 
 
 def test_coarse_search_holds_the_fine_code_at_eight():
-    # With the fine code at 8, coarse 85 leaves -12.5 + 8 - 8 nA, so it is kept;
-    # a hold of 0 would give the same coarse code but 8 nA less in the check.
-    result = model.search(ideal(-2724.5 - 20))
-    assert (result.coarse, result.fine) == (85, 32)
+    # With the fine code at 8, coarse 86 gives -2744.8 + 2752 = +7.2 nA and is
+    # dropped; a hold of 0 would leave -0.8 nA and keep it.
+    result = model.search(ideal(-2744.8))
+    assert (result.coarse, result.fine) == (85, 33)
 
 
 def test_a_threshold_moves_the_final_code():
-    assert model.search(ideal(-2724.5, threshold_units=1.0)).fine == 13
-    assert model.search(ideal(-2724.5, threshold_units=-1.0)).fine == 11
+    assert model.search(ideal(-2724.8, threshold_units=1.0)).fine == 14
+    assert model.search(ideal(-2724.8, threshold_units=-1.0)).fine == 12
+
+
+def test_fine_search_reaches_every_code_without_noise():
+    # The offset runs over several coarse steps in 0.37 nA steps; the search
+    # must leave at most half a fine unit, so its moves reach every code.
+    for offset in np.arange(-2724.0, -2590.0, 0.37):
+        result = model.search(ideal(offset))
+        assert not result.error
+        assert abs(result.residual) * GM <= 0.5 * NANO * (1 + 1e-9)
 
 
 def test_residual_is_read_against_the_measure_current():
@@ -65,11 +78,30 @@ def test_range_ends_raise_cal_error():
 
 
 def test_noisy_searches_repeat_with_their_seed():
-    readout = ideal(-2724.5, noise_units=1.0)
+    readout = ideal(-2724.8, noise_units=1.0)
     first, again = model.spread(readout, 50, seed=3), model.spread(readout, 50, seed=3)
     assert np.array_equal(first, again)
     assert np.std(first) > 0
-    assert np.std(model.spread(ideal(-2724.5), 50, seed=3)) == 0
+    assert np.std(model.spread(ideal(-2724.8), 50, seed=3)) == 0
+
+
+def test_common_noise_moves_the_code_and_the_reading_alike():
+    # A draw common to every decision and the reading shifts the code, but
+    # the reading sees the same draw, so it stays within half a fine step.
+    common = model.replace(ideal(-2724.8), common=20 * NANO)
+    residuals = model.spread(common, 400, seed=5)
+    assert np.max(np.abs(residuals)) <= 0.5 * NANO / GM * (1 + 1e-9)
+    fresh = model.spread(ideal(-2724.8, noise_units=20.0), 400, seed=5)
+    assert np.max(np.abs(fresh)) > 2 * NANO / GM
+
+
+def test_share_above_a_limit():
+    assert model.share_above([1e-6, -60e-6, 49e-6, 51e-6], 50e-6) == pytest.approx(50.0)
+    assert model.share_above([51e-6, 49e-6, -60e-6, 1e-6], 50e-6) == pytest.approx(50.0)
+    with pytest.raises(measure.MeasureError):
+        model.share_above([], 50e-6)
+    with pytest.raises(measure.MeasureError):
+        model.share_above([1e-6, np.nan], 50e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -81,10 +113,22 @@ def test_range_shifts_the_base_and_scales_the_fine_currents():
     offsets = np.array([-0.02, 0.0, 0.02])
     base = np.array([10.0, 0.0, -10.0]) * NANO
     span = np.array([0.9, 1.0, 1.1]) * 127 * NANO
-    shifted = model.Range(readout, offsets, base, offsets, span).at(0.01)
+    ranged = model.Range(readout, offsets, base, offsets, span)
+    shifted = ranged.at(0.01)
     # base moves by -5 nA and the fine step becomes 1.05 nA
     assert shifted.current(0, model.FINE_HOLD) == pytest.approx(-5 * NANO)
     assert shifted.current(0, 28) - shifted.current(0, 8) == pytest.approx(21.0 * NANO)
+    current = ranged.current(np.array([0.01, -0.01]))
+    assert current(np.array([0, 0]), np.array([28, 28])) == pytest.approx(np.array([16.0, 24.0]) * NANO)
+
+
+def test_noisy_range_calibrations_without_noise_match_the_sweep():
+    readout = ideal(-2724.8)
+    offsets = np.array([-0.02, 0.0, 0.02])
+    ranged = model.Range(readout, offsets, np.array([10.0, 0.0, -10.0]) * NANO, offsets,
+                         np.array([0.9, 1.0, 1.1]) * 127 * NANO)
+    noisy = model.noisy_residuals(ranged, 200, seed=7, limit=0.02)
+    assert np.max(np.abs(noisy)) <= 0.55 * NANO / GM
 
 
 def test_worst_residual_takes_the_largest_magnitude_in_either_order():
@@ -146,11 +190,17 @@ def test_decision_path_refuses_a_missing_figure_or_no_turn():
 
 def test_decision_noise_of_white_noise(tmp_path):
     # A flat 100 nV/rtHz seen through sinc squared over T has 100 nV / sqrt(2 T)
+    # in all; below 1 kHz the weight is 1, so 100 nV x sqrt(1000 Hz) = 3.16 uV
+    # is common to the calibration, and the rest is new in each window.
     frequency = np.logspace(-3, 7, 201)
     np.savetxt(tmp_path / "input_noise.txt", np.column_stack([frequency, np.full_like(frequency, 100e-9)]))
-    noise = model.decision_noise(tmp_path, GM)
-    assert noise[10] / GM == pytest.approx(100e-9 / np.sqrt(2 * 10e-6), rel=2e-3)
-    assert noise[4] / GM == pytest.approx(100e-9 / np.sqrt(2 * 4e-6), rel=5e-3)
+    new, common = model.decision_noise(tmp_path, GM)
+    assert common / GM == pytest.approx(3.162e-6, rel=2e-3)
+    assert new[10] / GM == pytest.approx(np.sqrt(22.36e-6 ** 2 - 3.162e-6 ** 2), rel=2e-3)
+    assert new[4] / GM == pytest.approx(np.sqrt(35.36e-6 ** 2 - 3.162e-6 ** 2), rel=5e-3)
+    own, _ = model.decision_noise(tmp_path, GM, {4: 0.0, 10: 30e-6})
+    assert own[10] / GM == pytest.approx(np.hypot(22.13e-6, 30e-6), rel=2e-3)
+    assert own[4] == pytest.approx(new[4])
 
 
 def test_decision_timing_follows_cal_fsm():
