@@ -13,11 +13,11 @@ LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CORNERS   := tt ss ff
 
-.PHONY: all netlists models rtl layout layout-png test signoff check calibrate crossings linearity-sweep logic flow plots clean
+.PHONY: all netlists models rtl constants layout layout-png test signoff check calibrate crossings linearity-sweep logic flow plots clean
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlists models rtl layout
+all: netlists models rtl constants layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -52,9 +52,18 @@ build/models/%.spice:
 
 rtl: build/rtl/cal_fsm_cosim.vvp
 
-build/rtl/cal_fsm_cosim.vvp: rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
+build/rtl/cal_fsm_cosim.vvp: rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv rtl/rembric_constants.svh
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -I rtl -o $@ rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
+
+# ----------------------------------------------------------------------------
+# Design constants for decks
+# ----------------------------------------------------------------------------
+
+constants: build/constants.spice
+
+build/constants.spice: rtl/rembric_constants.svh rembric/constants.py
+	$(PYTHON) -m rembric.constants spice $@
 
 # Logic bench, reset test and flow, outside sign-off
 logic:
