@@ -36,6 +36,27 @@ NOISE_START = 1e-3
 NOISE_STOP = 10e6
 NOISE_POINTS_PER_DECADE = 20
 NOISE_EDGES = {"input_noise_uv": 1e-3, "input_noise_from_0p1hz_uv": 0.1, "input_noise_from_1hz_uv": 1.0}
+# Flicker below about 1 kHz is common to a calibration and the reading after
+# it, so the chain's noise is also given split there.
+NOISE_CORNER = 1e3
+CLOCK = 1e-6
+WINDOW_CYCLES = (4, 10)
+# The integrator's capacitance is read from its transimpedance here.
+CAPACITANCE_FREQUENCY = 1e4
+# The comparator's preamp gain is read here, between the stores' high-pass
+# corner and the preamp's bandwidth.
+PREAMP_GAIN_FREQUENCY = 1e4
+# Noiseless resistors give the integrator's summing node and the comparator's
+# stores a DC level, and must outweigh ngspice's gmin of 1 pS. Their corners
+# (about 25 Hz and 80 Hz) lie where a difference of samples 11 us apart
+# weighs under 1e-4.
+SUM_HOLD_RESISTANCE = 1e9
+STORE_HOLD_RESISTANCE = 1e10
+COMPARATOR_STORES = ("ga", "gb", "la", "lb")
+GAIN_CODE_RESET = 32
+# The preamp's output and the ADC's sample reach past 10 MHz, so the block
+# runs go on to 1 GHz.
+BLOCK_NOISE_STOP = 1e9
 
 
 # ----------------------------------------------------------------------------
@@ -137,11 +158,17 @@ def control(kind, offset_mv):
                        LINEARITY_POINTS[1] - LINEARITY_POINTS[0])
 
     elif kind == "noise":
-        lines += ["alter @vsignal[acmag] = 1",
-                  f"noise v(sense) vsignal dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1",
-                  "setplot previous", "wrdata input_noise.txt inoise_spectrum"]
+        lines += noise_lines()
 
     return "\n".join(lines)
+
+
+def noise_lines():
+    """A .noise run of the chain that writes both spectra, so that the output
+    noise can be referred to the input by the chain's DC gain."""
+    return ["alter @vsignal[acmag] = 1",
+            f"noise v(sense) vsignal dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1",
+            "setplot previous", "wrdata input_noise.txt inoise_spectrum onoise_spectrum"]
 
 
 def deck_text(title, header, netlist, fixture, offset_mv, supply, control_text):
@@ -234,9 +261,27 @@ def linearity_figures(folder):
 
 def noise_table(folder):
     """Frequencies and input noise density of a noise run, which must span
-    NOISE_START to 1 MHz at 10 points a decade or more."""
-    values = table(folder, "input_noise", 2)
-    frequency, density = values[:, 0], values[:, 1]
+    NOISE_START to 1 MHz at 10 points a decade or more.
+
+    A run that wrote the output noise beside the input noise is referred to
+    the input by the gain at its lowest frequency. The integrator sums the
+    chain's output current at every frequency, while the chain's own gain
+    falls above about 100 kHz, so the input noise that ngspice refers point
+    by point overstates the window noise there.
+    """
+    path = Path(folder) / "input_noise.txt"
+    try:
+        columns = np.loadtxt(path, ndmin=2).shape[1]
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    if columns == 4:
+        values = table(folder, "input_noise", 4)
+        if not np.allclose(values[:, 0], values[:, 2]):
+            raise measure.MeasureError("the input and output noise of the run differ in frequency")
+        frequency, density = values[:, 0], referred_by_dc_gain(values[:, 1], values[:, 3])
+    else:
+        values = table(folder, "input_noise", 2)
+        frequency, density = values[:, 0], values[:, 1]
     if not frequency[0] <= NOISE_START * 1.001 or not frequency[-1] >= 1e6:
         raise measure.MeasureError(f"the noise run spans {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
                                    f"not {NOISE_START:g} Hz to 1 MHz")
@@ -246,22 +291,195 @@ def noise_table(folder):
     return frequency, density
 
 
-def noise_figures(folder):
-    """Window noise from each lower band edge, and the white and flicker shares
-    of the figure from 1 mHz."""
+def referred_by_dc_gain(input_density, output_density):
+    """Output noise over the gain at the first point, which must hold flat
+    over the first three points."""
+    if np.any(input_density[:3] <= 0):
+        raise measure.MeasureError("the noise run has no input noise at its lowest frequencies")
+    gain = output_density[:3] / input_density[:3]
+    if not gain[0] > 0 or np.ptp(gain) > 1e-3 * gain[0]:
+        raise measure.MeasureError("the chain's gain is not flat at the lowest noise frequencies")
+    return output_density / gain[0]
+
+
+# ----------------------------------------------------------------------------
+# Integrator op-amp and comparator noise
+# ----------------------------------------------------------------------------
+
+def subckt_pins(netlist, name):
+    """Pins of one subcircuit in a netlist file."""
+    text = Path(netlist).read_text(errors="replace").replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise measure.MeasureError(f"{netlist} holds no subcircuit {name}")
+
+
+def subckt_nodes(netlist, name):
+    """Every node named in the body of one subcircuit."""
+    text = Path(netlist).read_text(errors="replace").replace("\n+", " ")
+    inside, nodes = False, set()
+    for line in text.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+            nodes.update(word for word in words[2:] if "=" not in word)
+        elif inside and words[0] == ".ends":
+            return nodes
+        elif inside and not words[0].startswith(("*", ".")):
+            nodes.update(word for word in words[1:] if "=" not in word)
+    raise measure.MeasureError(f"{netlist} holds no subcircuit {name}")
+
+
+def switch_connections(netlist, supply):
+    """integrator_switches' pins as wired in the integrator, with the gain
+    code (pins g5 to g0, where a trim array exists) at its reset value."""
+    known = {"vdd": "vdd", "vss": "0", "iout": "iout", "sum": "sum", "vout": "vout", "vref": "vref",
+             "rst": "rst", "intg": "intg"}
+    nodes, bits = [], []
+    for pin in subckt_pins(netlist, "integrator_switches"):
+        if pin in known:
+            nodes.append(known[pin])
+        elif len(pin) == 2 and pin[0] == "g" and pin[1].isdigit():
+            nodes.append(pin)
+            bits.append(f"v{pin} {pin} 0 {supply if GAIN_CODE_RESET >> int(pin[1]) & 1 else 0}")
+        else:
+            raise measure.MeasureError(f"integrator_switches has a pin {pin} that the noise deck cannot wire")
+    return nodes, bits
+
+
+def block_noise_deck(kind, header, netlist, supply):
+    """A .noise deck of the integrator op-amp or the comparator's preamp, in
+    the state in which it meets a decision's or a reading's noise."""
+    lines = [f"Rembric {kind} noise", f".include {header}", f".include {netlist}",
+             f".include {ROOT}/bench/fixture.spice", "",
+             "vsupply vdd 0 dc {vdd}", "vvref vref_drive 0 {vref}", "rvref vref_drive vref 1k",
+             "xbias vdd 0 ib_fca ib_fcb ib_fcr ib_fol ib_int ib_cmp bias_generator"]
+    if kind == "integrator":
+        nodes, bits = switch_connections(netlist, supply)
+        # Integrating, with iout from a noiseless current source. The
+        # comparator and the ADC load vout as in the readout, and the ADC
+        # reads its own sampling capacitor.
+        lines += ["xamp vdd 0 vref sum vout ib_int two_stage_ota",
+                  f"xswitches {' '.join(nodes)} integrator_switches", *bits,
+                  "xcmp vdd 0 vout vref az latch cmp ib_cmp comparator", "xadc vout adc 0 adc_load",
+                  "vrst rst 0 0", f"vintg intg 0 {supply}", f"vaz az 0 {supply}", "vlatch latch 0 0",
+                  "iin iout 0 dc 0 ac 1", f"rhold sum vout {SUM_HOLD_RESISTANCE:g} noisy=0"]
+        output, source = "v(adc)", "iin"
+    elif kind == "comparator":
+        missing = set(COMPARATOR_STORES + ("vcm",)) - subckt_nodes(netlist, "comparator")
+        if missing:
+            raise measure.MeasureError(f"the comparator has no node {', '.join(sorted(missing))}")
+        # Auto-zero released and the latch in precharge, the input at the
+        # stored level
+        lines += ["vin cin 0 dc {vref} ac 1", "xcmp vdd 0 cin vref az latch cmp ib_cmp comparator",
+                  "vaz az 0 0", "vlatch latch 0 0",
+                  *(f"rhold_{node} xcmp.{node} xcmp.vcm {STORE_HOLD_RESISTANCE:g} noisy=0" for node in COMPARATOR_STORES)]
+        output, source = "v(xcmp.la, xcmp.lb)", "vin"
+    else:
+        raise ValueError(kind)
+    lines += [".control", "set num_threads=1",
+              f"noise {output} {source} dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {BLOCK_NOISE_STOP:g} 1",
+              "setplot previous", f"wrdata {kind}_noise.txt onoise_spectrum inoise_spectrum", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_block_noise(folder, header, netlist, supply):
+    """Runs the integrator's and the comparator's noise decks in folder."""
+    for kind in ("integrator", "comparator"):
+        decks.run(folder, f"{kind}_noise", block_noise_deck(kind, header, netlist, supply))
+
+
+def block_spectra(folder, kind):
+    """Frequency, output noise density and the output's transfer from the deck's source."""
+    values = table(folder, f"{kind}_noise", 4)
+    if not np.allclose(values[:, 0], values[:, 2]):
+        raise measure.MeasureError(f"the {kind} run's spectra differ in frequency")
+    frequency, output, referred = values[:, 0], values[:, 1], values[:, 3]
+    if not frequency[0] <= NOISE_START * 1.001 or not frequency[-1] >= BLOCK_NOISE_STOP * 0.999:
+        raise measure.MeasureError(f"the {kind} run spans {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    if np.any(referred <= 0):
+        raise measure.MeasureError(f"the {kind} run has a point without input noise")
+    return frequency, output, output / referred
+
+
+def at_frequency(frequency, values, point):
+    return float(np.exp(np.interp(np.log(point), np.log(frequency), np.log(values))))
+
+
+def integrator_capacitance(folder):
+    """C_int as the integrator sees it, from its transimpedance at 10 kHz."""
+    frequency, _, transimpedance = block_spectra(folder, "integrator")
+    return 1 / (2 * np.pi * CAPACITANCE_FREQUENCY * at_frequency(frequency, transimpedance, CAPACITANCE_FREQUENCY))
+
+
+def block_output_noise(folder, kind, cycles):
+    """Rms noise of one block left in a decision or reading of cycles window
+    cycles, at the block's output (vout or the latch input).
+
+    Auto-zero ends half way through the cycle before the window and the latch
+    strobes half way into the cycle after it, and the ADC samples the held
+    reset level and the held end a window and a cycle apart, so the block's
+    noise enters as the difference of two samples cycles + 1 cycles apart.
+    """
+    frequency, output, _ = block_spectra(folder, kind)
+    return measure.sampled_difference_noise(frequency, output, (cycles + 1) * CLOCK)
+
+
+def integrator_window_noise(folder, cycles, transconductance):
+    """The integrator op-amp's noise over a window of cycles clock cycles,
+    referred to the bridge input through the chain's transconductance (A/V)."""
+    gain = transconductance * cycles * CLOCK / integrator_capacitance(folder)
+    return block_output_noise(folder, "integrator", cycles) / gain
+
+
+def comparator_window_noise(folder, cycles, transconductance):
+    """The comparator preamp's noise over a window of cycles clock cycles,
+    referred to the bridge input. The charge that the output stores sample
+    when auto-zero ends stays under 0.2 uV there and is left out."""
+    frequency, _, preamp = block_spectra(folder, "comparator")
+    at_input = block_output_noise(folder, "comparator", cycles) / at_frequency(frequency, preamp,
+                                                                             PREAMP_GAIN_FREQUENCY)
+    gain = transconductance * cycles * CLOCK / integrator_capacitance(folder)
+    return at_input / gain
+
+
+def block_window_noise(folder, transconductance):
+    """Input-referred noise of the integrator op-amp and of the comparator
+    for each decision window, as {cycles: (integrator, comparator)} in V rms."""
+    return {cycles: (integrator_window_noise(folder, cycles, transconductance),
+                     comparator_window_noise(folder, cycles, transconductance)) for cycles in WINDOW_CYCLES}
+
+
+def noise_figures(folder, transconductance):
+    """Window noise of the chain from each lower band edge, its white and
+    flicker shares and its split at NOISE_CORNER, and the integrator op-amp's
+    and comparator's own noise, which adds to every edge's figure."""
     frequency, density = noise_table(folder)
+    cycles = round(WINDOW / CLOCK)
+    integrator = integrator_window_noise(folder, cycles, transconductance)
+    comparator = comparator_window_noise(folder, cycles, transconductance)
     result = {}
     for name, edge in NOISE_EDGES.items():
         band = frequency >= edge * 0.999
-        result[name] = 1e6 * measure.window_noise(frequency[band], density[band], WINDOW)
-    flat = (frequency >= 1e4) & (frequency <= 1e6)
-    floor = np.min(density[flat])
-    total = result["input_noise_uv"] * 1e-6
-    white = min(measure.window_noise(frequency, np.full_like(density, floor), WINDOW), total)
+        chain_share = measure.window_noise(frequency[band], density[band], WINDOW)
+        result[name] = 1e6 * measure.root_sum_square(chain_share, integrator, comparator)
+    chain_share = measure.window_noise(frequency, density, WINDOW)
+    floor, white, flicker = measure.white_and_flicker(frequency, density, WINDOW)
+    below, above = measure.window_noise_split(frequency, density, WINDOW, NOISE_CORNER)
     return result | {
-        "white_noise_uv": 1e6 * white,
-        "flicker_noise_uv": 1e6 * np.sqrt(total ** 2 - white ** 2),
-        "white_density_nv": 1e9 * floor,
+        "input_noise_chain_uv": 1e6 * chain_share,
+        "input_noise_white_uv": 1e6 * white,
+        "input_noise_flicker_uv": 1e6 * flicker,
+        "input_noise_white_density_nv": 1e9 * floor,
+        "input_noise_below_1khz_uv": 1e6 * below,
+        "input_noise_above_1khz_uv": 1e6 * above,
+        "input_noise_integrator_uv": 1e6 * integrator,
+        "input_noise_comparator_uv": 1e6 * comparator,
+        "integrator_capacitance_pf": 1e12 * integrator_capacitance(folder),
     }
 
 
@@ -291,7 +509,9 @@ def main(argv=None):
 
     try:
         output = decks.run(folder, f"chain_{arguments.kind}", deck(arguments.kind, header, netlist, offset_mv, supply))
-    except decks.DeckError as error:
+        if arguments.kind == "noise":
+            run_block_noise(folder, header, netlist, supply)
+    except (decks.DeckError, measure.MeasureError) as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1
 
@@ -305,7 +525,8 @@ def main(argv=None):
         elif arguments.kind == "linearity":
             result = linearity_figures(folder)
         else:
-            result = {"gm_us": 1e6 * transconductance(folder), **noise_figures(folder)}
+            gm = transconductance(folder)
+            result = {"gm_us": 1e6 * gm, **noise_figures(folder, gm)}
         for name, value in result.items():
             figures.emit(name, value)
     except (figures.FigureError, measure.MeasureError) as error:

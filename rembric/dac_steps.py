@@ -12,7 +12,8 @@ import numpy as np
 
 from rembric import figures, measure
 
-INPUT_OHMS = 35e3
+# R_gm / (1 + k), about R_gm / 2
+INPUT_OHMS = 25e3
 BINARY_BITS = 4
 SEGMENT_UNITS = 16
 SEGMENTS = 7

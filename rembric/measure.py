@@ -90,6 +90,87 @@ def window_noise(frequency, density, window):
     return math.sqrt(np.trapezoid(power, frequency))
 
 
+def checked_spectrum(frequency, density):
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.shape != density.shape:
+        raise MeasureError("noise needs matching frequency and density vectors")
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)) or np.any(frequency <= 0):
+        raise MeasureError("noise frequencies must be positive and rise, and densities be finite")
+    return frequency, density
+
+
+def with_corner(frequency, density, corner):
+    """The spectrum with a point added at corner, interpolated on log scales."""
+    frequency, density = checked_spectrum(frequency, density)
+    if not frequency[0] < corner < frequency[-1]:
+        raise MeasureError(f"the corner {corner:g} Hz lies outside {frequency[0]:g} to {frequency[-1]:g} Hz")
+    if np.any(np.isclose(frequency, corner, rtol=1e-9, atol=0)):
+        return frequency, density
+    index = np.searchsorted(frequency, corner)
+    share = math.log(corner / frequency[index - 1]) / math.log(frequency[index] / frequency[index - 1])
+    low, high = np.log(np.maximum(density[index - 1:index + 1], 1e-300))
+    value = math.exp(low + share * (high - low))
+    return np.insert(frequency, index, corner), np.insert(density, index, value)
+
+
+def window_noise_split(frequency, density, window, corner):
+    """Window noise below and above corner (Hz), whose squares add to the whole."""
+    frequency, density = with_corner(frequency, density, corner)
+    below = frequency <= corner
+    above = frequency >= corner
+    return (window_noise(frequency[below], density[below], window),
+            window_noise(frequency[above], density[above], window))
+
+
+def white_and_flicker(frequency, density, window, band=(1e4, 1e6)):
+    """White floor (V/rtHz), and the white and flicker shares of the window noise.
+
+    The floor is the lowest density within band, taken as white over the
+    whole run, and the flicker share is what the floor leaves of the total.
+    """
+    frequency, density = checked_spectrum(frequency, density)
+    flat = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(flat) < 2:
+        raise MeasureError(f"the noise run has under two points from {band[0]:g} to {band[1]:g} Hz")
+    floor = float(np.min(density[flat]))
+    total = window_noise(frequency, density, window)
+    white = min(window_noise(frequency, np.full_like(density, floor), window), total)
+    return floor, white, math.sqrt(total ** 2 - white ** 2)
+
+
+def difference_weight(frequency, interval):
+    """Power weighting of the difference of two samples interval seconds apart."""
+    return 4 * np.sin(np.pi * np.asarray(frequency) * interval) ** 2
+
+
+def sampled_difference_noise(frequency, density, interval):
+    """Rms of x(t + interval) - x(t) for a stationary x of the given density.
+
+    This is the noise that a stored level and a later sample of the same
+    node leave in their difference, as auto-zero and the ADC's two samples do.
+    """
+    frequency, density = checked_spectrum(frequency, density)
+    if not interval > 0:
+        raise MeasureError("the sampling interval must be positive")
+
+    # A .noise run of 20 points a decade cannot follow the weight's ripple
+    # above about 1 / interval, so each step takes the weight's exact mean
+    # over its span and the mean of the two powers at its ends.
+    low, high = frequency[:-1], frequency[1:]
+    weight = 2 * (high - low) - (np.sin(2 * np.pi * high * interval)
+                                 - np.sin(2 * np.pi * low * interval)) / (np.pi * interval)
+    power = (density[:-1] ** 2 + density[1:] ** 2) / 2
+    return math.sqrt(np.sum(power * weight))
+
+
+def root_sum_square(*values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise MeasureError("a root-sum-square needs finite shares of zero or more")
+    return math.sqrt(np.sum(values ** 2))
+
+
 # ----------------------------------------------------------------------------
 # Nonlinearity
 # ----------------------------------------------------------------------------

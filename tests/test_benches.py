@@ -255,48 +255,173 @@ def test_linearity_known_bow(tmp_path):
     assert expected > 0.5
 
 
-def write_noise(folder, start=1e-3, per_decade=20, window_corner=1e3):
-    decades = round(np.log10(1e7 / start))
-    frequency = np.logspace(np.log10(start), 7, decades * per_decade + 1)
+def noise_grid(start=1e-3, stop=1e7, per_decade=20):
+    decades = round(np.log10(stop / start))
+    return np.logspace(np.log10(start), np.log10(stop), decades * per_decade + 1)
+
+
+def write_noise(folder, start=1e-3, per_decade=20, window_corner=1e3, chain_pole=None):
+    """100 nV/rtHz white with a flicker corner, as the chain's input noise.
+
+    With chain_pole the run also holds the output noise, and the input noise
+    then rises above the pole as the chain's own gain falls.
+    """
+    frequency = noise_grid(start, per_decade=per_decade)
     density = np.sqrt((100e-9) ** 2 * (1 + window_corner / frequency))
-    np.savetxt(folder / "input_noise.txt", np.column_stack([frequency, density]))
+    if chain_pole is None:
+        np.savetxt(folder / "input_noise.txt", np.column_stack([frequency, density]))
+        return
+    gain = GM / np.sqrt(1 + (frequency / chain_pole) ** 2)
+    output = density * GM
+    np.savetxt(folder / "input_noise.txt", np.column_stack([frequency, output / gain, frequency, output]))
+
+
+CAPACITANCE = 8e-12
+BLOCK_GM = 40e-6
+
+
+def write_blocks(folder, integrator_density=50e-9, integrator_pole=1e6, comparator_density=1e-6,
+                 comparator_pole=30e6, preamp_gain=40.0):
+    """Single-pole output noise of each block. The integrator's transfer is
+    that of CAPACITANCE, the comparator's a flat preamp gain."""
+    frequency = noise_grid(stop=chain.BLOCK_NOISE_STOP)
+    output = integrator_density / np.sqrt(1 + (frequency / integrator_pole) ** 2)
+    transimpedance = 1 / (2 * np.pi * frequency * CAPACITANCE)
+    np.savetxt(folder / "integrator_noise.txt",
+               np.column_stack([frequency, output, frequency, output / transimpedance]))
+    output = comparator_density / np.sqrt(1 + (frequency / comparator_pole) ** 2)
+    np.savetxt(folder / "comparator_noise.txt",
+               np.column_stack([frequency, output, frequency, output / preamp_gain]))
+
+
+def test_block_noise_known_answers(tmp_path):
+    # A single pole of density e at f_p gives a difference of samples far
+    # apart of e sqrt(pi f_p): 88.62 uV at vout for the integrator. The gain
+    # over 10 cycles is 40 uS x 10 us / 8 pF = 50, so 1.772 uV at the input,
+    # and over 4 cycles 20, so 4.431 uV. The comparator's pole at 30 MHz
+    # is cut at 1 GHz, so it leaves e sqrt(2 f_p atan(1 GHz / f_p)) = 9.615 mV
+    # at its latch, 240.4 uV at its input over a preamp gain of 40, 4.808 uV
+    # at the bridge over 10 cycles and 12.02 uV over 4.
+    write_blocks(tmp_path)
+    assert chain.integrator_capacitance(tmp_path) == pytest.approx(CAPACITANCE, rel=1e-3)
+    assert chain.integrator_window_noise(tmp_path, 10, BLOCK_GM) == pytest.approx(1.772e-6, rel=5e-3)
+    assert chain.integrator_window_noise(tmp_path, 4, BLOCK_GM) == pytest.approx(4.431e-6, rel=5e-3)
+    assert chain.comparator_window_noise(tmp_path, 10, BLOCK_GM) == pytest.approx(4.808e-6, rel=3e-3)
+    assert chain.comparator_window_noise(tmp_path, 4, BLOCK_GM) == pytest.approx(12.02e-6, rel=3e-3)
+
+
+def test_block_noise_sees_the_interval(tmp_path):
+    # A pole at 10 kHz leaves 1 - exp(-2 pi f_p (N + 1) us) of the far-apart
+    # power, 0.2696 over 4 cycles and 0.4995 over 10, so the two windows
+    # differ by a factor of 1.36 at the latch.
+    write_blocks(tmp_path, comparator_pole=1e4)
+    far = 1e-6 * np.sqrt(np.pi * 1e4)
+    for cycles, share in ((4, 1 - np.exp(-2 * np.pi * 1e4 * 5e-6)), (10, 1 - np.exp(-2 * np.pi * 1e4 * 11e-6))):
+        expected = far * np.sqrt(share) / 40
+        assert chain.block_output_noise(tmp_path, "comparator", cycles) / 40 == pytest.approx(expected, rel=5e-3)
+
+
+def test_block_noise_missing_or_short_run_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        chain.integrator_window_noise(tmp_path, 10, BLOCK_GM)
+    write_blocks(tmp_path)
+    values = np.loadtxt(tmp_path / "comparator_noise.txt")
+    np.savetxt(tmp_path / "comparator_noise.txt", values[values[:, 0] <= 1e7])
+    with pytest.raises(measure.MeasureError):
+        chain.comparator_window_noise(tmp_path, 10, BLOCK_GM)
+    np.savetxt(tmp_path / "comparator_noise.txt", values[:, :2])
+    with pytest.raises(measure.MeasureError):
+        chain.comparator_window_noise(tmp_path, 10, BLOCK_GM)
+
+
+# The chain's known answers: 100 nV/rtHz white with a 1 kHz flicker corner
+# over a 10 us window. The white share is 100 nV / sqrt(2 x 10 us) = 22.36 uV.
+# The flicker share from an edge f1 is (100 nV)^2 x 1 kHz x (ln(1 / (f1 T)) -
+# 0.9151), the constant being the integral of (sinc^2(x) - [x < 1]) / x taken
+# apart on a fine linear grid: 13.23 uV from 1 mHz, 11.36 from 0.1 Hz, 10.29
+# from 1 Hz, for 25.98, 25.08 and 24.62 uV. Below 1 kHz, where sinc^2 is
+# within 4e-4 of one, the share is 100 nV x sqrt(1 kHz x (1 + ln 1e6)) =
+# 12.17 uV, and above it the rest of 25.98 uV, 22.95 uV. The blocks of
+# write_blocks, measured through the chain's GM, add 88.62 uV / (28 x 10 / 8)
+# = 2.532 uV and 240.4 uV / 35 = 6.869 uV.
+CHAIN_TOTALS = {"input_noise_uv": 25.98, "input_noise_from_0p1hz_uv": 25.08, "input_noise_from_1hz_uv": 24.62}
+BLOCKS = (2.532, 6.869)
 
 
 def test_noise_known_answer_from_each_edge(tmp_path):
-    # 100 nV/rtHz white with a 1 kHz flicker corner over a 10 us window. The
-    # white share is 100 nV / sqrt(2 x 10 us) = 22.36 uV. The flicker share
-    # from an edge f1 is (100 nV)^2 x 1 kHz x (ln(1 / (f1 T)) - 0.9151), the
-    # constant being the integral of (sinc^2(x) - [x < 1]) / x taken apart on
-    # a fine linear grid: 13.23 uV from 1 mHz, 11.36 from 0.1 Hz, 10.29 from 1 Hz.
     write_noise(tmp_path)
-    result = chain.noise_figures(tmp_path)
-    assert result["white_density_nv"] == pytest.approx(100.0, rel=0.01)
-    assert result["white_noise_uv"] == pytest.approx(22.36, rel=0.01)
-    assert result["input_noise_uv"] == pytest.approx(25.98, rel=0.01)
-    assert result["input_noise_from_0p1hz_uv"] == pytest.approx(25.08, rel=0.01)
-    assert result["input_noise_from_1hz_uv"] == pytest.approx(24.62, rel=0.01)
-    assert result["flicker_noise_uv"] == pytest.approx(13.23, rel=0.03)
+    write_blocks(tmp_path)
+    result = chain.noise_figures(tmp_path, GM)
+    for name, chain_share in CHAIN_TOTALS.items():
+        assert result[name] == pytest.approx(np.hypot(chain_share, np.hypot(*BLOCKS)), rel=0.01)
+    assert result["input_noise_chain_uv"] == pytest.approx(25.98, rel=0.01)
+    assert result["input_noise_white_density_nv"] == pytest.approx(100.0, rel=0.01)
+    assert result["input_noise_white_uv"] == pytest.approx(22.36, rel=0.01)
+    assert result["input_noise_flicker_uv"] == pytest.approx(13.23, rel=0.03)
+    assert result["input_noise_below_1khz_uv"] == pytest.approx(12.17, rel=0.01)
+    assert result["input_noise_above_1khz_uv"] == pytest.approx(22.95, rel=0.01)
+    assert result["input_noise_integrator_uv"] == pytest.approx(BLOCKS[0], rel=0.01)
+    assert result["input_noise_comparator_uv"] == pytest.approx(BLOCKS[1], rel=0.01)
+
+
+def test_noise_is_referred_by_the_chains_dc_gain(tmp_path):
+    # The chain's gain falls from 300 kHz, so ngspice's input noise rises
+    # there. Referred by the gain at DC, the figure is the white answer again.
+    write_noise(tmp_path, chain_pole=300e3)
+    write_blocks(tmp_path)
+    assert chain.noise_figures(tmp_path, GM)["input_noise_chain_uv"] == pytest.approx(25.98, rel=0.01)
+    values = np.loadtxt(tmp_path / "input_noise.txt")
+    pointwise = measure.window_noise(values[:, 0], values[:, 1], chain.WINDOW)
+    assert pointwise > 1.2 * 25.98e-6
+
+
+def test_noise_with_a_gain_that_moves_at_dc_fails(tmp_path):
+    write_noise(tmp_path, chain_pole=300e3)
+    values = np.loadtxt(tmp_path / "input_noise.txt")
+    values[0, 3] *= 1.1
+    np.savetxt(tmp_path / "input_noise.txt", values)
+    with pytest.raises(measure.MeasureError):
+        chain.noise_table(tmp_path)
 
 
 def test_noise_window_slip_is_seen(tmp_path, monkeypatch):
     # A 20 us window in place of 10 us reads 20.4 uV, which the known answer refuses.
     write_noise(tmp_path)
+    write_blocks(tmp_path)
     monkeypatch.setattr(chain, "WINDOW", 20e-6)
-    assert chain.noise_figures(tmp_path)["input_noise_uv"] != pytest.approx(25.98, rel=0.01)
+    assert chain.noise_figures(tmp_path, GM)["input_noise_chain_uv"] != pytest.approx(25.98, rel=0.01)
 
 
 def test_noise_from_1hz_only_fails(tmp_path):
     write_noise(tmp_path, start=1.0)
+    write_blocks(tmp_path)
     with pytest.raises(measure.MeasureError):
-        chain.noise_figures(tmp_path)
+        chain.noise_figures(tmp_path, GM)
 
 
 def test_noise_with_too_few_points_fails(tmp_path):
     write_noise(tmp_path, per_decade=5)
+    write_blocks(tmp_path)
     with pytest.raises(measure.MeasureError):
-        chain.noise_figures(tmp_path)
+        chain.noise_figures(tmp_path, GM)
 
 
 def test_noise_missing_table_fails(tmp_path):
+    write_blocks(tmp_path)
     with pytest.raises(measure.MeasureError):
-        chain.noise_figures(tmp_path)
+        chain.noise_figures(tmp_path, GM)
+
+
+def test_noise_without_block_runs_fails(tmp_path):
+    write_noise(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        chain.noise_figures(tmp_path, GM)
+
+
+
+def test_block_noise_for_each_decision_window(tmp_path):
+    write_blocks(tmp_path)
+    found = chain.block_window_noise(tmp_path, BLOCK_GM)
+    assert sorted(found) == [4, 10]
+    assert found[4][0] == pytest.approx(4.431e-6, rel=5e-3)
+    assert found[10][1] == pytest.approx(4.808e-6, rel=3e-3)

@@ -101,8 +101,8 @@ def test_supply_move_leaves_the_ratiometric_share_out():
 def test_supply_move_known_answer_in_both_directions():
     nominal = -0.5e-6
     low, high = nominal * (1 - 0.01 / 1.7), nominal * (1 + 0.01 / 1.7)
-    assert dac_steps.supply_move(nominal, low - 0.2 * NANO, high + 0.1 * NANO, 1.7) == pytest.approx(7.0e-6, rel=1e-6)
-    assert dac_steps.supply_move(nominal, low + 0.1 * NANO, high - 0.2 * NANO, 1.7) == pytest.approx(7.0e-6, rel=1e-6)
+    assert dac_steps.supply_move(nominal, low - 0.2 * NANO, high + 0.1 * NANO, 1.7) == pytest.approx(5.0e-6, rel=1e-6)
+    assert dac_steps.supply_move(nominal, low + 0.1 * NANO, high - 0.2 * NANO, 1.7) == pytest.approx(5.0e-6, rel=1e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -114,16 +114,16 @@ def test_known_log():
     assert result["coarse_over_fine"] == pytest.approx(0.32, rel=1e-6)
     assert result["coarse_dnl_lsb"] == pytest.approx(0.0, abs=1e-6)
     assert result["fine_span_coarse_steps"] == pytest.approx(3.125, rel=1e-6)
-    assert result["supply_move_uv"] == pytest.approx(10.5, rel=1e-4)
+    assert result["supply_move_uv"] == pytest.approx(7.5, rel=1e-4)
     assert result["supply_move_28_uv"] == pytest.approx(0.0, abs=1e-4)
-    assert result["supply_move_total_uv"] == pytest.approx(14.0, rel=1e-4)
+    assert result["supply_move_total_uv"] == pytest.approx(10.0, rel=1e-4)
 
 
 def test_dac_supply_move_known_answer():
     coarse = -0.5e-6
     moved = (coarse * (1 - 0.01 / 1.8) + 0.4 * NANO, coarse * (1 + 0.01 / 1.8) + 0.1 * NANO)
     currents_only = (coarse + 0.2 * NANO, coarse)
-    assert dac_steps.dac_supply_move(moved, currents_only, coarse, 1.8) == pytest.approx(7.0e-6, rel=1e-6)
+    assert dac_steps.dac_supply_move(moved, currents_only, coarse, 1.8) == pytest.approx(5.0e-6, rel=1e-6)
 
 
 def test_main_prints_figures(tmp_path, capsys):

@@ -90,6 +90,95 @@ def test_window_noise_rejects_bad_input():
         measure.window_noise([1.0, 2.0], [1e-9, float("nan")], 10e-6)
 
 
+def white_over_window(corner=None):
+    frequency = np.logspace(-3, 8, 11 * 40 + 1)
+    density = np.full_like(frequency, 100e-9) if corner is None else 100e-9 * np.sqrt(1 + corner / frequency)
+    return frequency, density
+
+
+def test_window_noise_split_known_answer():
+    # Below 1 kHz sinc^2 of a 10 us window is within 4e-4 of one, so white
+    # 100 nV/rtHz leaves 100 nV x sqrt(1 kHz) = 3.162 uV there, and the rest
+    # of 22.36 uV above.
+    frequency, density = white_over_window()
+    below, above = measure.window_noise_split(frequency, density, 10e-6, 1e3)
+    assert below == pytest.approx(3.162e-6, rel=1e-3)
+    assert math.hypot(below, above) == pytest.approx(measure.window_noise(frequency, density, 10e-6), rel=1e-6)
+    assert above == pytest.approx(math.sqrt(22.36e-6 ** 2 - 3.162e-6 ** 2), rel=0.01)
+
+
+def test_window_noise_split_between_points():
+    # A corner between grid points gets a point of its own: 2 kHz of white
+    # noise below it, not the nearest point's share.
+    frequency, density = white_over_window()
+    below, _ = measure.window_noise_split(frequency, density, 10e-6, 2e3)
+    assert below == pytest.approx(100e-9 * math.sqrt(2e3), rel=2e-3)
+
+
+def test_window_noise_split_outside_the_run_fails():
+    frequency, density = white_over_window()
+    with pytest.raises(measure.MeasureError):
+        measure.window_noise_split(frequency, density, 10e-6, 1e9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_noise_split([], [], 10e-6, 1e3)
+
+
+def test_white_and_flicker_known_answer():
+    # The floor is the white density, and the flicker share from 1 mHz with
+    # a 1 kHz corner is 13.23 uV (see the chain's noise test).
+    frequency, density = white_over_window(corner=1e3)
+    floor, white, flicker = measure.white_and_flicker(frequency, density, 10e-6)
+    assert floor == pytest.approx(100e-9, rel=0.01)
+    assert white == pytest.approx(22.36e-6, rel=0.01)
+    assert flicker == pytest.approx(13.23e-6, rel=0.03)
+
+
+def test_white_and_flicker_without_a_flat_band_fails():
+    frequency = np.logspace(-3, 3, 61)
+    with pytest.raises(measure.MeasureError):
+        measure.white_and_flicker(frequency, np.full_like(frequency, 1e-7), 10e-6)
+
+
+def single_pole(pole, density=1e-6):
+    frequency = np.logspace(-3, 9, 12 * 20 + 1)
+    return frequency, density / np.sqrt(1 + (frequency / pole) ** 2)
+
+
+def test_sampled_difference_of_a_single_pole():
+    # e^2 pi f_p / 2 of power, of which a difference of samples dt apart
+    # keeps 2 (1 - exp(-2 pi f_p dt)).
+    for interval in (11e-6, 22e-6):
+        frequency, density = single_pole(1e4)
+        power = 1e-12 * math.pi * 1e4 / 2 * 2 * (1 - math.exp(-2 * math.pi * 1e4 * interval))
+        assert measure.sampled_difference_noise(frequency, density, interval) == pytest.approx(
+            math.sqrt(power), rel=3e-3)
+
+
+def test_sampled_difference_sees_a_doubled_interval():
+    frequency, density = single_pole(1e4)
+    short = measure.sampled_difference_noise(frequency, density, 11e-6)
+    long = measure.sampled_difference_noise(frequency, density, 22e-6)
+    assert long / short == pytest.approx(math.sqrt(0.7491 / 0.4995), rel=3e-3)
+
+
+def test_sampled_difference_rejects_bad_input():
+    frequency, density = single_pole(1e4)
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_difference_noise(frequency, density, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_difference_noise(frequency[:-1], density, 11e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_difference_noise([], [], 11e-6)
+
+
+def test_root_sum_square():
+    assert measure.root_sum_square(3.0, 4.0) == pytest.approx(5.0)
+    with pytest.raises(measure.MeasureError):
+        measure.root_sum_square(3.0, float("nan"))
+    with pytest.raises(measure.MeasureError):
+        measure.root_sum_square()
+
+
 # ----------------------------------------------------------------------------
 # Nonlinearity
 # ----------------------------------------------------------------------------

@@ -168,6 +168,7 @@ COARSE_SEGMENTS = [
 
 COARSE_UNIT = ("pfet_01v8", 1, 20)
 COARSE_SWITCH = ("pfet_01v8_lvt", 0.42, 0.5)
+REFERENCE_UNITS = 45
 
 
 def coarse():
@@ -177,9 +178,9 @@ def coarse():
     model, unit_width, length = COARSE_UNIT
     switch, switch_width, switch_length = COARSE_SWITCH
 
-    sheet.row("unit 16.1 nA, pfet_01v8 1/20 for its matching and a small drain-voltage effect")
-    sheet.mos(model, "MREF", "coarse_ref", "coarse_ref", "vdd", "vdd", 62 * unit_width, length, 62,
-              note="reference diode, 62 units for 1 uA, so a step is 0.56 mV at the input")
+    sheet.row("unit 22.2 nA, pfet_01v8 1/20 for its matching and a small drain-voltage effect")
+    sheet.mos(model, "MREF", "coarse_ref", "coarse_ref", "vdd", "vdd", REFERENCE_UNITS * unit_width, length,
+              REFERENCE_UNITS, note="reference diode, 45 units for 1 uA, so a step is 0.56 mV at the input with R_gm 50 k")
 
     sheet.row("binary bits 0 to 3, steered between out (bit set) and dump, never switched off")
     for bit in range(4):
@@ -201,10 +202,10 @@ def coarse():
 
     sheet.row("fixed sink of 64 units, so code 64 gives zero; its copy sees the same drain-voltage effect as the units")
     sheet.mos(model, "MSC", "sink_ref", "coarse_ref", "vdd", "vdd", 64 * unit_width, length, 64,
-              note="64 units into the sink diode, 1.03 uA")
+              note="64 units into the sink diode, 1.42 uA")
     sheet.mos("nfet_01v8", "MSD", "sink_ref", "sink_ref", "vss", "vss", 1, 16,
               note="sink diode, strong inversion for low noise")
-    sheet.mos("nfet_01v8", "MSS", "out", "sink_ref", "vss", "vss", 1, 16, note="sink, 1 uA")
+    sheet.mos("nfet_01v8", "MSS", "out", "sink_ref", "vss", "vss", 1, 16, note="sink, 1.42 uA")
     sheet.capacitor("Cw_out", "out", "10f", note="wire to integrator")
     sheet.capacitor("Cw_dump", "dump", "10f", note="wire to vref")
 

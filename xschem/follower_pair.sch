@@ -101,25 +101,25 @@ C {lab_pin.sym} 620 530 0 0 {name=l54 lab=sb}
 C {lab_pin.sym} 580 500 0 0 {name=l55 lab=i0_ref}
 C {lab_pin.sym} 620 470 0 0 {name=l56 lab=nib}
 C {lab_pin.sym} 620 500 0 0 {name=l57 lab=vdd}
-T {R_gm segment, 2 um wide} 940 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RGM1 W=2 L=106.57 model=res_high_po spiceprefix=X mult=1}
+T {R_gm 50 k as five 10 k segments of the kit's 2.85 um cell, also the unit of R_t} 940 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RGM1 W=2.85 L=86.54 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 470 0 0 {name=l58 lab=sa}
 C {lab_pin.sym} 900 530 0 0 {name=l59 lab=rgm1}
 C {lab_pin.sym} 880 500 0 0 {name=l60 lab=vss}
-T {R_gm segment, 2 um wide} 1240 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=RGM2 W=2 L=106.57 model=res_high_po spiceprefix=X mult=1}
+T {R_gm segment, 10 k, generator width} 1240 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=RGM2 W=2.85 L=86.54 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 470 0 0 {name=l61 lab=rgm1}
 C {lab_pin.sym} 1200 530 0 0 {name=l62 lab=rgm2}
 C {lab_pin.sym} 1180 500 0 0 {name=l63 lab=vss}
-T {R_gm segment, 2 um wide} 1540 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 500 0 0 {name=RGM3 W=2 L=106.57 model=res_high_po spiceprefix=X mult=1}
+T {R_gm segment, 10 k, generator width} 1540 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 500 0 0 {name=RGM3 W=2.85 L=86.54 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 470 0 0 {name=l64 lab=rgm2}
 C {lab_pin.sym} 1500 530 0 0 {name=l65 lab=rgm3}
 C {lab_pin.sym} 1480 500 0 0 {name=l66 lab=vss}
-T {R_gm segment, 2 um wide} 40 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 750 0 0 {name=RGM4 W=2 L=106.57 model=res_high_po spiceprefix=X mult=1}
+T {R_gm segment, 10 k, generator width} 40 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 750 0 0 {name=RGM4 W=2.85 L=86.54 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 720 0 0 {name=l67 lab=rgm3}
-C {lab_pin.sym} 0 780 0 0 {name=l68 lab=sb}
+C {lab_pin.sym} 0 780 0 0 {name=l68 lab=rgm4}
 C {lab_pin.sym} -20 750 0 0 {name=l69 lab=vss}
 T {wire load estimate} 340 730 0 0 0.2 0.2 {}
 C {capa.sym} 300 750 0 0 {name=Cw_sa m=1 value=20f}
@@ -137,3 +137,8 @@ T {wire load estimate} 1240 730 0 0 0.2 0.2 {}
 C {capa.sym} 1200 750 0 0 {name=Cw_fgb m=1 value=10f}
 C {lab_pin.sym} 1200 720 0 0 {name=l76 lab=fgb}
 C {lab_pin.sym} 1200 780 0 0 {name=l77 lab=vss}
+T {R_gm segment, 10 k, generator width} 1540 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 750 0 0 {name=RGM5 W=2.85 L=86.54 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 720 0 0 {name=l78 lab=rgm4}
+C {lab_pin.sym} 1500 780 0 0 {name=l79 lab=sb}
+C {lab_pin.sym} 1480 750 0 0 {name=l80 lab=vss}
