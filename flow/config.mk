@@ -8,6 +8,7 @@ export DESIGN_NICKNAME    = cal_fsm
 export PLATFORM           = sky130hd
 
 export VERILOG_FILES      = $(DESIGN_DIR)/../rtl/cal_fsm.sv
+export VERILOG_INCLUDE_DIRS = $(DESIGN_DIR)/../rtl
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(DESIGN_DIR)/cal_fsm.sdc
 

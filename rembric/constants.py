@@ -71,9 +71,10 @@ def check(values):
     if any(not 0 < move < 2 ** FIELD_BITS for move in moves):
         raise ConstantsError(f"a fine move is outside 1 to {2 ** FIELD_BITS - 1}: {moves}")
     codes = 2 ** values["CODE_BITS"]
-    for name in ("FINE_HOLD", "COARSE_FIRST", "FINE_FIRST"):
-        if not 0 < values[name] < codes:
-            raise ConstantsError(f"{name} = {values[name]} is not a code inside 1 to {codes - 1}")
+    if not 0 <= values["FINE_HOLD"] < codes:
+        raise ConstantsError(f"FINE_HOLD = {values['FINE_HOLD']} is not a code")
+    if not 0 < values["FINE_FIRST"] < codes:
+        raise ConstantsError(f"FINE_FIRST = {values['FINE_FIRST']} is not a code inside 1 to {codes - 1}")
     if values["COARSE_FIRST"] != codes // 2:
         raise ConstantsError("COARSE_FIRST must be the top bit of the code, where the binary search starts")
     if values["GAIN_FIRST"] != 2 ** (values["GAIN_BITS"] - 1):

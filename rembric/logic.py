@@ -1,25 +1,36 @@
 # ============================================================================
 # logic.py
-# Logic bench and reset test of cal_fsm in Icarus
+# Logic bench, reset test and table-driven calibrations of cal_fsm
 # ============================================================================
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl" / "cal_fsm.sv", ROOT / "bench" / "logic" / "readout_model.sv"]
+RTL_FOLDER = ROOT / "rtl"
+BENCH = ROOT / "bench" / "logic"
+DESIGN = RTL_FOLDER / "cal_fsm.sv"
+MODEL = BENCH / "readout_model.sv"
+CONFIG = ROOT / "flow" / "config.mk"
 
-# Top module, its own source, and the counts that it must print
-RUNS = {
-    "cal_fsm_bench": (ROOT / "bench" / "logic" / "cal_fsm_bench.sv", ["failures", "checks"]),
-    "cal_fsm_reset": (ROOT / "bench" / "logic" / "cal_fsm_reset.sv", ["unknown_outputs", "reset_samples"]),
-}
+# The kit's cell models, functional with a unit delay, so that a register
+# without reset shows as an unknown
+CELL_FOLDER = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
+CELL_DEFINES = ("FUNCTIONAL", "UNIT_DELAY=#1")
+REGISTER = re.compile(r"^\s*sky130_fd_sc_hd__(?:df|ed|sdf)\w*\s+\S+\s*\(", re.MULTILINE)
+
+BENCH_COUNTS = ["failures", "checks", "calibration_cycles", "gain_trim_cycles", "recovered_fine_decisions"]
+RESET_COUNTS = ["unknown_outputs", "reset_samples", "failures", "checks"]
+
 # Counts of checks made, which must not be zero
 MADE = ("checks", "reset_samples")
 MINUTES = 10
+SYNTHESIS_MINUTES = 5
 
 
 class LogicError(RuntimeError):
@@ -49,38 +60,111 @@ def counts(text, names):
 # Compile and run
 # ----------------------------------------------------------------------------
 
-def simulate(top, sources, folder):
-    image = folder / f"{top}.vvp"
-    log = folder / f"{top}.log"
+def simulate(top, sources, folder, include=(), defines=(), label=None, arguments=()):
+    label = label or top
+    image = folder / f"{label}.vvp"
+    log = folder / f"{label}.log"
     for source in sources:
         if not Path(source).is_file():
             raise LogicError(f"source {source} is missing")
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, sources)],
+    options = [f"-I{path}" for path in include] + [f"-D{define}" for define in defines]
+    compiled = subprocess.run(["iverilog", "-g2012", *options, "-s", top, "-o", str(image), *map(str, sources)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
-        raise LogicError(f"iverilog failed on {top}:\n{compiled.stderr}")
+        raise LogicError(f"iverilog failed on {label}:\n{compiled.stderr}")
     try:
-        ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder,
+        ran = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True, cwd=folder,
                              timeout=60 * MINUTES)
     except subprocess.TimeoutExpired as expired:
-        raise LogicError(f"{top} ran longer than {MINUTES} minutes") from expired
+        raise LogicError(f"{label} ran longer than {MINUTES} minutes") from expired
     log.write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
-        raise LogicError(f"vvp failed on {top} (exit {ran.returncode}), see {log}")
+        raise LogicError(f"vvp failed on {label} (exit {ran.returncode}), see {log}")
     return ran.stdout
 
 
+# ----------------------------------------------------------------------------
+# Netlist from the flow's synthesis
+# ----------------------------------------------------------------------------
+
+def registers(netlist_text):
+    return len(REGISTER.findall(netlist_text))
+
+
+def synthesise(folder):
+    """cal_fsm through the synthesis step of the kit's OpenROAD flow, with the
+    flow's own configuration. Returns the netlist."""
+    flow_home = os.environ.get("FLOW_HOME", "")
+    if not (Path(flow_home) / "Makefile").is_file():
+        raise LogicError("FLOW_HOME must name the OpenROAD flow")
+    work = folder / "synthesis"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    log = folder / "synthesis.log"
+    with open(log, "w") as output:
+        try:
+            done = subprocess.run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}",
+                                   f"WORK_HOME={work}", "NUM_CORES=1", "synth"],
+                                  stdout=output, stderr=subprocess.STDOUT, cwd=work,
+                                  env=dict(os.environ, PYTHONDONTWRITEBYTECODE="1"), timeout=60 * SYNTHESIS_MINUTES)
+        except subprocess.TimeoutExpired as expired:
+            raise LogicError(f"synthesis ran longer than {SYNTHESIS_MINUTES} minutes, see {log}") from expired
+    if done.returncode != 0:
+        raise LogicError(f"synthesis failed (exit {done.returncode}), see {log}")
+    netlist = work / "results" / "sky130hd" / "cal_fsm" / "base" / "1_2_yosys.v"
+    if not netlist.is_file():
+        raise LogicError(f"synthesis left no {netlist.name}")
+    return netlist
+
+
+def cell_models():
+    kit = os.environ.get("PDK_ROOT", "")
+    if not kit:
+        raise LogicError("PDK_ROOT must name the kit")
+    return [Path(kit) / CELL_FOLDER / name for name in CELL_MODELS]
+
+
+# ----------------------------------------------------------------------------
+# Logic bench
+# ----------------------------------------------------------------------------
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    include = [RTL_FOLDER]
+    reset_bench = BENCH / "cal_fsm_reset.sv"
     try:
-        found = {}
-        for top, (source, names) in RUNS.items():
-            found.update(counts(simulate(top, [*RTL, source], folder), names))
+        bench = counts(simulate("cal_fsm_bench", [DESIGN, MODEL, BENCH / "cal_fsm_bench.sv"], folder, include),
+                       BENCH_COUNTS)
+        rtl = counts(simulate("cal_fsm_reset", [DESIGN, MODEL, reset_bench], folder, include,
+                              label="cal_fsm_reset_rtl"), RESET_COUNTS)
+        netlist = synthesise(folder)
+        flops = registers(netlist.read_text())
+        if flops == 0:
+            raise LogicError(f"{netlist} holds no register")
+        gates = counts(simulate("cal_fsm_reset", [*cell_models(), netlist, MODEL, reset_bench], folder, include,
+                                CELL_DEFINES, label="cal_fsm_reset_gates"), RESET_COUNTS)
     except (LogicError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
+
+    figures = {
+        "failures":                 bench["failures"] + rtl["failures"] + gates["failures"],
+        "unknown_outputs":          rtl["unknown_outputs"] + gates["unknown_outputs"],
+        "bench_failures":           bench["failures"],
+        "reset_failures_rtl":       rtl["failures"],
+        "reset_failures_gates":     gates["failures"],
+        "unknown_outputs_rtl":      rtl["unknown_outputs"],
+        "unknown_outputs_gates":    gates["unknown_outputs"],
+        "checks":                   bench["checks"] + rtl["checks"] + gates["checks"],
+        "reset_samples":            rtl["reset_samples"] + gates["reset_samples"],
+        "calibration_cycles":       bench["calibration_cycles"],
+        "gain_trim_cycles":         bench["gain_trim_cycles"],
+        "recovered_fine_decisions": bench["recovered_fine_decisions"],
+        "netlist_registers":        flops,
+    }
+    for name, value in figures.items():
         print(f"{name} = {value}")
     return 0
 

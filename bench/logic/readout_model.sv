@@ -1,12 +1,12 @@
 // ============================================================================
 // readout_model.sv
-// Behavioural integrator, DACs and comparator around cal_fsm
+// Behavioural integrator, DACs, trim array and comparator
 // ============================================================================
 
 `timescale 1us / 1ns
 
 // ----------------------------------------------------------------------------
-// DAC weights
+// DAC and trim array weights
 // ----------------------------------------------------------------------------
 
 package readout_dacs;
@@ -73,6 +73,27 @@ package readout_dacs;
     return offset - coarse_na(coarse_code) - fine_na(fine_code) > 0.0;
   endfunction
 
+  // C_int in pF: a fixed part and six binary bits of 67 fF units, each with
+  // its own error
+  localparam real FIXED_PF = 6.0;
+  localparam real UNIT_PF  = 0.067;
+
+  function automatic real capacitance_pf(input int code);
+    real units;
+    units = (code & 1) * 1.021 + ((code >> 1) & 1) * 1.968 + ((code >> 2) & 1) * 4.032 +
+            ((code >> 3) & 1) * 7.951 + ((code >> 4) & 1) * 16.09 + ((code >> 5) & 1) * 31.93;
+    return FIXED_PF + units * UNIT_PF;
+  endfunction
+
+  // Gain-trim current in nA and its window in us
+  localparam real TRIM_NA     = 300.0;
+  localparam real TRIM_WINDOW = 10.0;
+
+  // Ramp of one gain-trim window in V
+  function automatic real trim_ramp(input int code);
+    return TRIM_NA * TRIM_WINDOW / capacitance_pf(code) * 1e-3;
+  endfunction
+
 endpackage
 
 // ----------------------------------------------------------------------------
@@ -85,28 +106,35 @@ module readout_model
   input  logic       rst_int,
   input  logic       az,
   input  logic       intg,
+  input  logic       gain_intg,
+  input  logic       thr,
   input  logic       latch,
+  input  logic [5:0] gain,
   input  logic [6:0] coarse,
   input  logic [6:0] fine,
   output logic       cmp
 );
 
-  // vout is taken from vref in volts. 1 nA for 1 us moves it by 1/6000 V on
-  // 6 pF. The reset switch settles with 0.57 us (95 kohm into 6 pF), so a
-  // large ramp leaves a released level that the comparator must store.
-  localparam real VOLTS_PER_NA_US = 1.0 / 6000.0;
-  localparam real RESET_TAU_US    = 0.57;
-  localparam real SWING_V         = 0.8;
+  // vout is taken from vref in volts, and 1 nA for 1 us moves it by 1 mV on
+  // 1 pF. The current follows the codes that cal_fsm drives at every moment,
+  // so a code that moves inside a window is integrated as it moves. The
+  // reset switch settles with 0.57 us, so a large ramp leaves a released
+  // level that the comparator must store.
+  localparam real RESET_TAU_US = 0.57;
+  localparam real SWING_V      = 0.8;
 
-  real     offset_na  = 0.0;
-  int      flip_at    = 0;
-  int      strobes    = 0;
-  real     vout       = 0.0;
-  real     stored     = 0.0;
-  realtime last_time  = 0;
-  logic    was_reset  = 1'b1;
-  logic    was_intg   = 1'b0;
-  real     current_na = 0.0;
+  real     offset_na    = 0.0;
+  real     threshold_v  = 0.3;
+  longint  flips        = 0;
+  int      strobes      = 0;
+  real     vout         = 0.0;
+  real     stored       = 0.0;
+  realtime last_time    = 0;
+  logic    was_reset    = 1'b1;
+  logic    was_intg     = 1'b0;
+  logic    was_trim     = 1'b0;
+  real     current_na   = 0.0;
+  real     capacitor_pf = FIXED_PF;
 
   initial cmp = 1'b0;
 
@@ -115,23 +143,31 @@ module readout_model
     span = $realtime - last_time;
     if (was_reset === 1'b1) begin
       vout = vout * $exp(-span / RESET_TAU_US);
-    end else if (was_intg === 1'b1) begin
-      vout = vout + current_na * span * VOLTS_PER_NA_US;
+    end else begin
+      if (was_intg === 1'b1) vout = vout + current_na * span / capacitor_pf * 1e-3;
+      if (was_trim === 1'b1) vout = vout + TRIM_NA * span / capacitor_pf * 1e-3;
       if (vout > SWING_V) vout = SWING_V;
       if (vout < -SWING_V) vout = -SWING_V;
     end
     last_time = $realtime;
   endtask
 
-  always @(rst_int or intg or coarse or fine) begin
+  task automatic follow();
+    was_reset    = rst_int;
+    was_intg     = intg;
+    was_trim     = gain_intg;
+    current_na   = offset_na - coarse_na(coarse) - fine_na(fine);
+    capacitor_pf = capacitance_pf(gain);
+  endtask
+
+  always @(rst_int or intg or gain_intg or gain or coarse or fine) begin
     advance();
-    was_reset  = rst_int;
-    was_intg   = intg;
-    current_na = offset_na - coarse_na(coarse) - fine_na(fine);
+    follow();
   end
 
-  // Auto-zero stores vout when it ends. flip_at turns the decision of that
-  // strobe the wrong way, as noise near a boundary would.
+  // Auto-zero stores vout when it ends. In a gain-trim decision the threshold
+  // drop is switched in for the latch. Bit n of flips turns the decision of
+  // strobe n + 1 the wrong way, as noise near a boundary would.
   always @(negedge az) begin
     advance();
     stored = vout;
@@ -140,17 +176,24 @@ module readout_model
   always @(posedge latch) begin
     advance();
     strobes = strobes + 1;
-    cmp = vout > stored;
-    if (strobes == flip_at) cmp = ~cmp;
+    cmp = vout - stored > (thr === 1'b1 ? threshold_v : 0.0);
+    if (strobes <= 64 && flips[strobes - 1]) cmp = ~cmp;
   end
 
-  // Start of a calibration, with the offset current to cancel
-  task automatic prepare(input real offset, input int flip);
-    offset_na  = offset;
-    flip_at    = flip;
-    strobes    = 0;
+  // Start of a sequence, with the offset current to cancel, the strobe to
+  // turn (from 1, none at 0) and the gain-trim threshold
+  task automatic prepare(input real offset, input int flip, input real threshold = 0.3);
+    offset_na   = offset;
+    flips       = flip > 0 ? 64'd1 << (flip - 1) : 64'd0;
+    threshold_v = threshold;
+    strobes     = 0;
     advance();
-    current_na = offset_na - coarse_na(coarse) - fine_na(fine);
+    follow();
+  endtask
+
+  // A further strobe to turn in the same sequence
+  task automatic flip_also(input int flip);
+    flips[flip - 1] = 1'b1;
   endtask
 
 endmodule
