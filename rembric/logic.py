@@ -3,6 +3,7 @@
 # Logic bench, reset test and table-driven calibrations of cal_fsm
 # ============================================================================
 
+import math
 import os
 import re
 import shutil
@@ -123,6 +124,74 @@ def cell_models():
     if not kit:
         raise LogicError("PDK_ROOT must name the kit")
     return [Path(kit) / CELL_FOLDER / name for name in CELL_MODELS]
+
+
+# ----------------------------------------------------------------------------
+# Calibrations on tabulated currents
+# ----------------------------------------------------------------------------
+
+CODES = 128
+CALIBRATION = re.compile(r"^calibration (\d+) (\d+) (\d+) ([01])$", re.MULTILINE)
+
+
+def per_offset(value, count, name):
+    """A threshold given once for every offset, or once per offset."""
+    if isinstance(value, (int, float)):
+        return [float(value)] * count
+    values = [float(item) for item in value]
+    if len(values) != count:
+        raise LogicError(f"{name} has {len(values)} values for {count} offsets")
+    return values
+
+
+def table_lines(coarse_by_offset, fine_by_offset, threshold_coarse, threshold_fine):
+    coarse_by_offset = [list(map(float, table)) for table in coarse_by_offset]
+    fine_by_offset = [list(map(float, table)) for table in fine_by_offset]
+    count = len(coarse_by_offset)
+    if count == 0 or len(fine_by_offset) != count:
+        raise LogicError(f"{count} coarse tables and {len(fine_by_offset)} fine tables")
+    thresholds = list(zip(per_offset(threshold_coarse, count, "threshold_coarse"),
+                          per_offset(threshold_fine, count, "threshold_fine")))
+    lines = [str(count)]
+    for index, (coarse, fine) in enumerate(zip(coarse_by_offset, fine_by_offset)):
+        for name, table in (("coarse", coarse), ("fine", fine)):
+            if len(table) != CODES:
+                raise LogicError(f"the {name} table of offset {index} has {len(table)} codes, {CODES} expected")
+        values = [*thresholds[index], *coarse, *fine]
+        if not all(math.isfinite(value) for value in values):
+            raise LogicError(f"offset {index} has a value that is not finite")
+        lines.append(" ".join(f"{value:.12e}" for value in values))
+    return lines
+
+
+def read_calibrations(text, count):
+    found = [tuple(int(field) for field in line) for line in CALIBRATION.findall(text)]
+    if [row[0] for row in found] != list(range(count)):
+        raise LogicError(f"the table readout printed {len(found)} calibrations in order, {count} expected")
+    done = re.findall(r"^calibrations = (\d+)$", text, re.MULTILINE)
+    if done != [str(count)]:
+        raise LogicError("the table readout did not finish its calibrations")
+    return [row[1:] for row in found]
+
+
+def rtl_calibrations(folder, coarse_by_offset, fine_by_offset, threshold_coarse, threshold_fine):
+    """cal_fsm's codes for each offset, from tabulated chain currents.
+
+    coarse_by_offset holds, for each offset, the current in A at every coarse
+    code with the fine code at FINE_HOLD, and fine_by_offset the current at
+    every fine code with the coarse code held. A decision keeps its trial when
+    the mean current over its window lies below the window's threshold (the
+    4-cycle coarse or the 10-cycle fine one). Returns (coarse, fine,
+    cal_error) for each offset.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = table_lines(coarse_by_offset, fine_by_offset, threshold_coarse, threshold_fine)
+    tables = folder / "tables.txt"
+    tables.write_text("\n".join(lines) + "\n")
+    text = simulate("table_readout", [DESIGN, BENCH / "table_readout.sv"], folder, [RTL_FOLDER],
+                    arguments=[f"+tables={tables}"])
+    return read_calibrations(text, int(lines[0]))
 
 
 # ----------------------------------------------------------------------------

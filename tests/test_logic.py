@@ -165,3 +165,99 @@ def test_main_fails_on_a_stop(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(logic, "simulate", simulate)
     assert logic.main() == 1
     assert "failures" not in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Calibrations on tabulated currents
+# ----------------------------------------------------------------------------
+
+NANO = 1e-9
+LINEAR_COARSE = [16 * NANO * code for code in range(128)]
+LINEAR_FINE = [0.5 * NANO * (code - 8) for code in range(128)]
+
+
+def linear_answer(target):
+    """Codes for a linear chain, 16 nA a coarse code and 0.5 nA a fine code,
+    by hand: the last coarse code below the target with the fine code at 8,
+    then the nearest fine code."""
+    coarse = max([code for code in range(128) if 16 * NANO * code < target], default=0)
+    fine = min(127, max(0, round((target - 16 * NANO * coarse) / (0.5 * NANO) + 8)))
+    return coarse, fine, int(coarse in (0, 127) or fine in (0, 127))
+
+
+def test_linear_table_known_answer(tmp_path):
+    # 100.3 nA is 4.3 nA above coarse 6, so 8.6 fine codes above the hold
+    found = logic.rtl_calibrations(tmp_path, [LINEAR_COARSE], [LINEAR_FINE], 100.3 * NANO, 100.3 * NANO)
+    assert found == [(6, 17, 0)]
+
+
+def test_each_window_takes_its_own_threshold(tmp_path):
+    found = logic.rtl_calibrations(tmp_path, [LINEAR_COARSE] * 2, [LINEAR_FINE] * 2,
+                                   [100.3 * NANO, 113.0 * NANO], [101.3 * NANO, 100.3 * NANO])
+    assert found == [(6, 19, 0), (7, 0, 1)]
+
+
+def test_tables_differ_by_offset(tmp_path):
+    shifted = [current + 3 * NANO for current in LINEAR_COARSE]
+    found = logic.rtl_calibrations(tmp_path, [LINEAR_COARSE, shifted], [LINEAR_FINE] * 2, 100.3 * NANO,
+                                   100.3 * NANO)
+    assert found == [(6, 17, 0), (6, 11, 0)]
+
+
+def test_many_offsets_in_one_run(tmp_path):
+    targets = [(-5 + 2100 * index / 800 + 0.013) * NANO for index in range(801)]
+    found = logic.rtl_calibrations(tmp_path, [LINEAR_COARSE] * 801, [LINEAR_FINE] * 801, targets, targets)
+    assert found == [linear_answer(target) for target in targets]
+    assert found[0] == (0, 0, 1) and found[-1] == (127, 127, 1)
+
+
+@pytest.mark.parametrize("coarse, fine", [
+    ([LINEAR_COARSE[:127]], [LINEAR_FINE]),
+    ([LINEAR_COARSE], [LINEAR_FINE + [0.0]]),
+    ([LINEAR_COARSE], [LINEAR_FINE[:64] + [float("nan")] + LINEAR_FINE[65:]]),
+    ([LINEAR_COARSE] * 2, [LINEAR_FINE]),
+    ([], []),
+])
+def test_missing_or_garbled_table_fails(tmp_path, coarse, fine):
+    with pytest.raises(logic.LogicError):
+        logic.rtl_calibrations(tmp_path, coarse, fine, 100.3 * NANO, 100.3 * NANO)
+
+
+def test_threshold_list_of_the_wrong_length_fails(tmp_path):
+    with pytest.raises(logic.LogicError, match="threshold_fine"):
+        logic.rtl_calibrations(tmp_path, [LINEAR_COARSE] * 2, [LINEAR_FINE] * 2, 100.3 * NANO, [100.3 * NANO])
+
+
+def table_run(tmp_path, text):
+    tables = tmp_path / "tables.txt"
+    tables.write_text(text)
+    sources = [logic.DESIGN, logic.BENCH / "table_readout.sv"]
+    return logic.simulate("table_readout", sources, tmp_path, [logic.RTL_FOLDER], arguments=[f"+tables={tables}"])
+
+
+def test_garbled_table_file_stops_the_bench(tmp_path):
+    lines = logic.table_lines([LINEAR_COARSE], [LINEAR_FINE], 100.3 * NANO, 100.3 * NANO)
+    assert logic.read_calibrations(table_run(tmp_path, "\n".join(lines) + "\n"), 1) == [(6, 17, 0)]
+    values = lines[1].split()
+    for text in ("2\n" + lines[1] + "\n",
+                 "1\n" + " ".join(values[:-1]) + "\n",
+                 "1\n" + " ".join(values[:40] + ["many"] + values[41:]) + "\n",
+                 "1\n" + lines[1] + " 1.0\n",
+                 ""):
+        with pytest.raises(logic.LogicError, match="vvp failed"):
+            table_run(tmp_path, text)
+
+
+def test_missing_table_file_stops_the_bench(tmp_path):
+    with pytest.raises(logic.LogicError, match="vvp failed"):
+        logic.simulate("table_readout", [logic.DESIGN, logic.BENCH / "table_readout.sv"], tmp_path,
+                       [logic.RTL_FOLDER], arguments=[f"+tables={tmp_path / 'none.txt'}"])
+
+
+def test_calibration_lines_missing_or_out_of_order_fail():
+    with pytest.raises(logic.LogicError):
+        logic.read_calibrations("calibration 0 6 17 0\ncalibrations = 2\n", 2)
+    with pytest.raises(logic.LogicError):
+        logic.read_calibrations("calibration 1 6 17 0\ncalibration 0 6 17 0\ncalibrations = 2\n", 2)
+    with pytest.raises(logic.LogicError):
+        logic.read_calibrations("calibration 0 6 17 0\n", 1)
