@@ -41,7 +41,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rembric import chain, constants, decks, figures, measure, post
+from rembric import chain, constants, decks, figures, logic, measure, post
 
 ROOT = decks.ROOT
 CODES = 2 ** constants.CODE_BITS
@@ -70,7 +70,7 @@ CHECK_UV = 3.0
 # the reading after it; the rest is drawn afresh for every decision.
 TRIALS = 1000
 APART_UV = 30.0
-COMMON_HZ = 1e3
+COMMON_HZ = chain.NOISE_CORNER
 SHARE_TRIALS = 100000
 SHARE_LIMITS_UV = (50.0, 100.0)
 
@@ -211,6 +211,20 @@ def sweep_range(model, offsets):
     return [Result(int(c), int(f), bool(e), float(r)) for c, f, e, r in zip(coarse, fine, error, residuals)]
 
 
+def rtl_mismatches(folder, model, offsets, results):
+    """Offsets at which cal_fsm, deciding on the model's tables, ends on other
+    codes or another cal_error than the model's search."""
+    shift, scale = model.shift_and_scale(offsets)
+    coarse, fine = model.readout.coarse_current, model.readout.fine_current
+    coarse_tables = coarse[np.newaxis, :] + shift[:, np.newaxis]
+    fine_tables = fine[FINE_HOLD] + scale[:, np.newaxis] * (fine - fine[FINE_HOLD])[np.newaxis, :]
+    found = logic.rtl_calibrations(Path(folder) / "rtl_range", coarse_tables, fine_tables,
+                                   model.readout.threshold[COARSE_CYCLES], model.readout.threshold[FINE_CYCLES])
+    if len(found) != len(results):
+        raise measure.MeasureError(f"cal_fsm returned {len(found)} calibrations for {len(results)} offsets")
+    return sum((int(c), int(f), bool(e)) != (r.coarse, r.fine, r.error) for (c, f, e), r in zip(found, results))
+
+
 def noisy_residuals(model, trials, seed, limit):
     """Residuals of noisy calibrations, each at a bridge offset drawn evenly
     over +/-limit (volts), with a fixed seed."""
@@ -279,10 +293,7 @@ def chain_control(kind, offset_mv):
             lines += chain.set_code("fine", code)
             lines += sweep(f"ends{code}", "vsignal", -limit, limit, f"{ENDS_STEP_MV * 1e-3:g}")
         lines += [*chain.set_code("fine", FINE_HOLD), "op"]
-    lines += ["alter @vsignal[acmag] = 1",
-              f"noise v(sense) vsignal dec {chain.NOISE_POINTS_PER_DECADE} {chain.NOISE_START:g} "
-              f"{chain.NOISE_STOP:g} 1",
-              "setplot previous", "wrdata input_noise.txt inoise_spectrum"]
+    lines += chain.noise_lines()
     return "\n".join(lines)
 
 
@@ -514,14 +525,6 @@ def decision_paths(found):
     return {cycles: decision_path(found, name, cycles) for name, cycles in DECISIONS if name != "first"}
 
 
-def band_noise(frequency, density, window, low, high):
-    """Window noise of the part of a spectrum between low and high (Hz)."""
-    band = (frequency >= low * 0.999) & (frequency <= high * 1.001)
-    if np.count_nonzero(band) < 2:
-        raise measure.MeasureError(f"the noise run has no band from {low:g} to {high:g} Hz")
-    return measure.window_noise(frequency[band], density[band], window)
-
-
 def decision_noise(folder, transconductance, own=None):
     """Current noise of a calibration: the part below COMMON_HZ, common to
     every decision and the reading, and the part new in each window of 4 and
@@ -530,10 +533,10 @@ def decision_noise(folder, transconductance, own=None):
     own input-referred noise of that window (own, volts rms) added in power."""
     frequency, density = chain.noise_table(folder)
     own = own or {}
-    common = transconductance * band_noise(frequency, density, FINE_CYCLES * CLOCK, 0.0, COMMON_HZ)
+    common = transconductance * measure.window_noise_split(frequency, density, FINE_CYCLES * CLOCK, COMMON_HZ)[0]
     new = {}
     for cycles in (COARSE_CYCLES, FINE_CYCLES):
-        chain_part = band_noise(frequency, density, cycles * CLOCK, COMMON_HZ, np.inf)
+        chain_part = measure.window_noise_split(frequency, density, cycles * CLOCK, COMMON_HZ)[1]
         new[cycles] = transconductance * np.hypot(chain_part, own.get(cycles, 0.0))
     return new, common
 
@@ -589,9 +592,12 @@ def print_blocks(readout, paths):
     figures.emit("model_fine_step_uv", 1e6 * fine_step(readout))
 
 
-def own_noise(folder, header, netlist, supply):
-    """Input-referred window noise of the integrator op-amp and the comparator."""
-    return {COARSE_CYCLES: 0.0, FINE_CYCLES: 0.0}
+def own_noise(folder, header, netlist, supply, transconductance):
+    """Input-referred window noise of the integrator op-amp and the comparator
+    together, for each decision window, from .noise runs of each."""
+    chain.run_block_noise(folder, header, netlist, supply)
+    return {cycles: float(np.hypot(*shares))
+            for cycles, shares in chain.block_window_noise(folder, transconductance).items()}
 
 
 def print_noise(noise, common, gm):
@@ -603,7 +609,7 @@ def print_noise(noise, common, gm):
 def agreement(arguments):
     folder, header, netlist, supply, seed, offset_mv = environment(True)
     paths, coarse, fine, gm = blocks("agreement", folder, header, netlist, supply, offset_mv)
-    noise, common = decision_noise(folder, gm, own_noise(folder, header, netlist, supply))
+    noise, common = decision_noise(folder, gm, own_noise(folder, header, netlist, supply, gm))
     readout = readout_from(coarse, fine, gm, paths, noise, common)
     print_blocks(readout, paths)
 
@@ -631,7 +637,7 @@ def agreement(arguments):
 def offset_range(arguments):
     folder, header, netlist, supply, seed, _ = environment(False)
     paths, coarse, fine, gm = blocks("range", folder, header, netlist, supply, 0.0)
-    noise, common = decision_noise(folder, gm, own_noise(folder, header, netlist, supply))
+    noise, common = decision_noise(folder, gm, own_noise(folder, header, netlist, supply, gm))
     readout = readout_from(coarse, fine, gm, paths, noise, common)
     print_blocks(readout, paths)
 
@@ -661,6 +667,9 @@ def offset_range(arguments):
     figures.emit("worst_offset_mv", where)
     figures.emit("points", offsets.size)
     figures.emit("range_errors", sum(result.error for result in results))
+
+    # cal_fsm itself, in Icarus, on the same tables at every offset
+    figures.emit("rtl_mismatches", rtl_mismatches(folder, model, offsets * 1e-3, results))
 
     # Noisy calibrations with the offset drawn evenly over the range. The
     # residual is the one that a reading right after the calibration sees.

@@ -263,3 +263,24 @@ def test_the_model_chain_is_wired_as_the_readout_core():
     core = instances("spice/readout.spice", names)
     assert set(core) == names
     assert instances("bench/sum_fixture.spice", names) == core
+
+
+# ----------------------------------------------------------------------------
+# cal_fsm against the model
+# ----------------------------------------------------------------------------
+
+def test_cal_fsm_ends_on_the_model_codes(tmp_path):
+    # Uneven DAC tables, so that the two searches must agree code by code;
+    # one code changed on the model's side is one mismatch.
+    rng = np.random.default_rng(4)
+    codes = np.arange(model.CODES)
+    readout = model.replace(ideal(-2048.0), coarse_current=(-2048.0 + 32.0 * codes + rng.normal(0, 0.3, 128)) * NANO,
+                            fine_current=(codes + rng.normal(0, 0.1, 128)) * NANO,
+                            threshold={model.COARSE_CYCLES: 0.2 * NANO, model.FINE_CYCLES: -0.1 * NANO})
+    offsets = np.linspace(-0.02, 0.02, 41)
+    ranged = model.Range(readout, offsets, -offsets / 0.02 * 1500 * NANO, offsets, (1 + 5 * offsets) * 127 * NANO)
+    results = model.sweep_range(ranged, offsets)
+    assert len({(r.coarse, r.fine) for r in results}) > 30
+    assert model.rtl_mismatches(tmp_path, ranged, offsets, results) == 0
+    results[7] = model.Result(results[7].coarse, results[7].fine + 1, results[7].error, results[7].residual)
+    assert model.rtl_mismatches(tmp_path, ranged, offsets, results) == 1
