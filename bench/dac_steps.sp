@@ -16,7 +16,7 @@ Rembric DAC steps against the usable fine span
 * trim_core keeps its own supply, so the supply move is the DACs' and the
 * reference's share alone.
 xbias      vdd 0 ib_fca ib_fcb ib_fcr ib_fol ib_int ib_cmp bias_generator
-xreference vdd 0 i0_ref fine_ref coarse_ref ib_fcr dac_reference
+xreference vdd 0 i0_ref fine_ref coarse_ref gain_ref thr_ref ib_fcr dac_reference
 xcore      vdd_core 0 in_fix in_trim sum vg_trim_in vg_trim_out vg_mid vcas trim_core
 xfine      vdd 0 f0 f1 f2 f3 f4 f5 f6 fine_ref vg_trim_in vg_trim_out vg_mid vcas fine_dac
 xcoarse    vdd 0 c0 c1 c2 c3 c4 c5 c6 coarse_ref sum dump coarse_dac
@@ -36,6 +36,9 @@ ifix   vdd_drive in_fix  {i0}
 itrim  vdd_drive in_trim {i0}
 vsum   sum  0 {vhold}
 vdump  dump 0 {vhold}
+* gain-trim copies held where the readout dumps them
+vgain  gain_ref 0 {vhold}
+vthr   thr_ref  0 {vhold}
 
 * ----------------------------------------------------------------------------
 * Codes

@@ -20,5 +20,12 @@ xadc     vout adc 0 adc_load
 * Decision path
 * ----------------------------------------------------------------------------
 
-xint     vdd 0 iout vref vout rst intg ib_int integrator
+* C_int at mid-scale, the code that calibrations use
+vg5      g5  0 {vdd}
+vg4      g4  0 0
+vg3      g3  0 0
+vg2      g2  0 0
+vg1      g1  0 0
+vg0      g0  0 0
+xint     vdd 0 iout sum vref vout rst intg g5 g4 g3 g2 g1 g0 ib_int integrator
 xcmp     vdd 0 vout vref az latch cmp ib_cmp comparator

@@ -44,7 +44,7 @@ iinject_int 0 vout                   dc 0 ac 0
 
 * While integrating, C_int alone leaves the op-amp with no operating point.
 * 1 Mohm across it sets one and moves the loop gain below 30 kHz only.
-rdc vout xcore.xint.sum 1meg
+rdc vout xcore.sum 1meg
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ vvref    vref       0 {vref}
 * ----------------------------------------------------------------------------
 
 xbias      vdd 0 ib_fca ib_fcb ib_fcr ib_fol ib_int ib_cmp bias_generator
-xreference vdd 0 i0_ref fine_ref coarse_ref ib_fcr dac_reference
+xreference vdd 0 i0_ref fine_ref coarse_ref gain_ref thr_ref ib_fcr dac_reference
 xgm        vdd 0 inp inn da db i0_ref ib_fca ib_fcb ib_fol transconductor
 xtrim      vdd 0 da db iout vg_trim_in vg_trim_out vg_mid vcas trim_core
 xfine      vdd 0 f0 f1 f2 f3 f4 f5 f6 fine_ref vg_trim_in vg_trim_out vg_mid vcas fine_dac
@@ -36,3 +36,6 @@ xcoarse    vdd 0 c0 c1 c2 c3 c4 c5 c6 coarse_ref iout coarse_dump coarse_dac
 vsum     iout        vref 0
 vdump    coarse_dump vref 0
 hsense   sense       0    vsum 1
+* The gain-trim copies rest in their dump, as outside a gain trim
+vgain_dump gain_ref    vref 0
+vthr_dump  thr_ref     vref 0

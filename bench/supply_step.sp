@@ -8,29 +8,30 @@ Rembric residual after a supply step
 .param vref      = 0.9
 
 .include readout_fixture.spice
-.param low_at    = 171u
-.param high_at   = 186u
+.param low_at    = 213u
+.param high_at   = 228u
 
 * ----------------------------------------------------------------------------
 * Sequence
 * ----------------------------------------------------------------------------
 
-* Calibration as in the calibrate bench, then four measurements starting at
-* 156.5, 171.5, 186.5 and 201.5 us: at vdd, at vdd - 10 mV, at vdd + 10 mV,
+* A calibration from 1.5 us, then four measurements starting at
+* 198.5, 213.5, 228.5 and 243.5 us: at vdd, at vdd - 10 mV, at vdd + 10 mV,
 * and at vdd + 10 mV with the 1 mV gain step.
 vrst_n   rst_n_drive 0 pwl(0 0 0.8u 0 0.805u {vdd})
 vcal     cal_drive   0 pwl(0 0 1.2u 0 1.205u {vdd} 2.2u {vdd} 2.205u 0)
-vmeas    meas_drive  0 pwl(0 0 156.2u 0 156.205u {vdd} 157.2u {vdd} 157.205u 0
-+                          171.2u 0 171.205u {vdd} 172.2u {vdd} 172.205u 0
-+                          186.2u 0 186.205u {vdd} 187.2u {vdd} 187.205u 0
-+                          201.2u 0 201.205u {vdd} 202.2u {vdd} 202.205u 0)
+vmeas    meas_drive  0 pwl(0 0 198.2u 0 198.205u {vdd} 199.2u {vdd} 199.205u 0
++                          213.2u 0 213.205u {vdd} 214.2u {vdd} 214.205u 0
++                          228.2u 0 228.205u {vdd} 229.2u {vdd} 229.205u 0
++                          243.2u 0 243.205u {vdd} 244.2u {vdd} 244.205u 0)
 vload    load_drive  0 0
-vsignal  inp inp_bridge pwl(0 0 201u 0 201.1u 1m)
+vgstart  gain_drive  0 0
+vsignal  inp inp_bridge pwl(0 0 243u 0 243.1u 1m)
 
 .control
 set num_threads=1
 save v(adc) v(ref_valid) v(valid)
-tran 50n 216u
+tran 50n 258u
 meas tran ref_nominal_s when v(ref_valid)=0.8 rise=1
 meas tran ref_low_s when v(ref_valid)=0.8 rise=2
 meas tran ref_high_s when v(ref_valid)=0.8 rise=3

@@ -15,11 +15,11 @@ from rembric.decks import bench_deck as deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CALIBRATION_DECK = ROOT / "bench" / "calibrate.sp"
-HELD_DECK = ROOT / "bench" / "gain.sp"
+HELD_DECK = ROOT / "bench" / "held.sp"
 TEMPERATURES = {"cold": -40, "hot": 85}
 
-# The gain deck becomes a held-code deck: the calibrated code is loaded, and
-# its two windows read 0 and 1 mV of signal, as the calibrate deck's do.
+# The held-code deck loads the calibrated code, and its two windows read 0
+# and 1 mV of signal, as the calibrate deck's do.
 HELD_BITS = [f"held_bit{index}_v" for index in range(13, -1, -1)]
 HELD_EDITS = [
     ("pwl(0 -2m 17.5u -2m 17.6u 2m)", "pwl(0 0 17.5u 0 17.6u 1m)"),

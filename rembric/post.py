@@ -141,18 +141,44 @@ def supply_step(found, supply):
 # gain
 # ----------------------------------------------------------------------------
 
-def gain(found, supply):
-    """Gain over the window from two measurements step_mv apart at the input.
+WINDOWS = range(1, 5)
+GAIN_BITS = [f"gain_bit_v{index}" for index in range(19, 13, -1)]
 
-    Each ramp is its held end minus its own held reset level, as the ADC
-    subtracts them.
+
+def gain_trim(found, supply):
+    """Gain at code 32 and after the trim, the trim's code, cycles and the
+    comparator's input at its last latch.
+
+    Windows 1 and 2 read -step/2 and +step/2 at code 32, windows 3 and 4 the
+    same after the trim. Each ramp is its held end minus its own held reset
+    level, as the ADC subtracts them.
     """
-    names = ["level_low_v", "hold_low_v", "level_high_v", "hold_high_v", "step_mv"]
+    names = [f"{kind}_{name}{window}" for window in WINDOWS for kind, name in
+             (("ref", "s"), ("level", "v"), ("hold", "v"))]
     values = dict(zip(names, figures.require(found, names)))
-    _, found_gain = measure.offset_and_gain(values["level_low_v"], values["hold_low_v"],
-                                            values["level_high_v"], values["hold_high_v"],
-                                            values["step_mv"] * 1e-3)
-    figures.emit("gain", found_gain)
+    step, start, done, vout, reference = figures.require(
+        found, ["step_mv", "gain_start_s", "gain_done_s", "threshold_vout_v", "threshold_ref_v"])
+    starts = [values[f"ref_s{window}"] for window in WINDOWS]
+    if not starts[0] < starts[1] < start < done < starts[2] < starts[3]:
+        raise measure.MeasureError("the windows do not bracket the gain trim")
+
+    def window_gain(low, high):
+        _, found_gain = measure.offset_and_gain(values[f"level_v{low}"], values[f"hold_v{low}"],
+                                                values[f"level_v{high}"], values[f"hold_v{high}"], step * 1e-3)
+        return found_gain
+
+    return {
+        "gain":               window_gain(3, 4),
+        "untrimmed_gain":     window_gain(1, 2),
+        "gain_code":          measure.code_from_bits(figures.require(found, GAIN_BITS), supply),
+        "trim_cycles":        measure.cycles(start, done, 1e-6),
+        "threshold_input_mv": 1e3 * abs(vout - reference),
+    }
+
+
+def gain(found, supply):
+    for name, value in gain_trim(found, supply).items():
+        figures.emit(name, value)
 
 
 # ----------------------------------------------------------------------------

@@ -91,27 +91,56 @@ def write_log(folder, values):
     return log
 
 
-def test_gain_known_answer(capsys, tmp_path):
-    # Ramps of -76.0 mV and +76.0 mV for -2 and +2 mV of input: 152.0 mV over 4 mV.
-    log = write_log(tmp_path, {"level_low_v": 0.9003, "hold_low_v": 0.8243, "level_high_v": 0.9001,
-                               "hold_high_v": 0.9761, "step_mv": 4.0})
-    status, printed = run(capsys, "gain", log)
+def test_gain_known_answer(capsys):
+    # 160 mV over 4 mV at code 32, 200 mV over 4 mV after the trim, code 011011.
+    status, printed = run(capsys, "gain", CASES / "gain_known.log")
     assert status == 0
-    assert printed["gain"] == pytest.approx(38.0, rel=1e-9)
+    assert printed["untrimmed_gain"] == pytest.approx(40.0, rel=1e-9)
+    assert printed["gain"] == pytest.approx(50.0, rel=1e-9)
+    assert printed["gain_code"] == 27
+    assert printed["trim_cycles"] == pytest.approx(86.3, abs=1e-6)
+    assert printed["threshold_input_mv"] == pytest.approx(4.8, rel=1e-6)
+
+
+def edited(tmp_path, changes, drop=()):
+    text = (CASES / "gain_known.log").read_text().splitlines()
+    lines = []
+    for line in text:
+        name = line.split("=")[0].strip()
+        if name in drop:
+            continue
+        lines.append(f"{name} = {changes[name]!r}" if name in changes else line)
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(lines) + "\n")
+    return log
+
+
+def test_gain_threshold_input_is_a_magnitude(capsys, tmp_path):
+    status, printed = run(capsys, "gain", edited(tmp_path, {"threshold_vout_v": 1.1965}))
+    assert status == 0
+    assert printed["threshold_input_mv"] == pytest.approx(4.8, rel=1e-6)
 
 
 def test_gain_with_swapped_windows_fails(capsys, tmp_path):
-    log = write_log(tmp_path, {"level_low_v": 0.9001, "hold_low_v": 0.9761, "level_high_v": 0.9003,
-                               "hold_high_v": 0.8243, "step_mv": 4.0})
+    log = edited(tmp_path, {"level_v3": 0.9, "hold_v3": 1.005, "level_v4": 0.9002, "hold_v4": 0.8052})
     status, printed = run(capsys, "gain", log)
     assert status != 0 and "gain" not in printed
 
 
-def test_gain_without_its_step_fails(capsys, tmp_path):
-    log = write_log(tmp_path, {"level_low_v": 0.9003, "hold_low_v": 0.8243, "level_high_v": 0.9001,
-                               "hold_high_v": 0.9761})
-    status, _ = run(capsys, "gain", log)
+def test_gain_windows_before_the_trim_fail(capsys, tmp_path):
+    status, printed = run(capsys, "gain", edited(tmp_path, {"gain_done_s": 125e-6}))
+    assert status != 0 and "gain" not in printed
+
+
+def test_gain_bit_between_levels_fails(capsys, tmp_path):
+    status, _ = run(capsys, "gain", edited(tmp_path, {"gain_bit_v16": 0.9}))
     assert status != 0
+
+
+@pytest.mark.parametrize("name", ["step_mv", "gain_done_s", "threshold_ref_v", "hold_v4", "gain_bit_v14"])
+def test_gain_missing_figure_fails(capsys, tmp_path, name):
+    status, printed = run(capsys, "gain", edited(tmp_path, {}, drop={name}))
+    assert status != 0 and "gain" not in printed
 
 
 def test_supply_known_answer_in_both_orders(capsys, tmp_path):

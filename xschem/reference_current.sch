@@ -12,6 +12,8 @@ C {ipin.sym} -400 -300 0 0 {name=p5 lab=vgate}
 C {iopin.sym} -400 -280 0 0 {name=p6 lab=i0_ref}
 C {iopin.sym} -400 -260 0 0 {name=p7 lab=fine_ref}
 C {iopin.sym} -400 -240 0 0 {name=p8 lab=coarse_ref}
+C {iopin.sym} -400 -220 0 0 {name=p9 lab=gain_ref}
+C {iopin.sym} -400 -200 0 0 {name=p10 lab=thr_ref}
 T {divider unit, 225 k} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RD1 W=1 L=690.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
@@ -286,3 +288,32 @@ C {sky130_fd_pr/res_high_po.sym} 1050 3500 0 0 {name=RKL8 W=1 L=459.9 model=res_
 C {lab_pin.sym} 1050 3470 0 0 {name=l180 lab=sl7}
 C {lab_pin.sym} 1050 3530 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 1030 3500 0 0 {name=l182 lab=vss}
+T {copies for the gain trim} 0 3720 0 0 0.3 0.3 {}
+T {I_g, 0.24 uA: the NMOS unit at 0.239 of its W/L with 4.18 times its degeneration, so the density and the 0.15 V drop match; the longest L of the bin for matching} 0 3760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3850 0 0 {name=MNG L=19.5 W=1.17 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3820 0 0 {name=l183 lab=cg}
+C {lab_pin.sym} -20 3850 0 0 {name=l184 lab=nd}
+C {lab_pin.sym} 20 3880 0 0 {name=l185 lab=nsg}
+C {lab_pin.sym} 20 3850 0 0 {name=l186 lab=vss}
+T {627 k, 0.15 V} 190 3830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 150 3850 0 0 {name=RNG W=1 L=1922 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 150 3820 0 0 {name=l187 lab=nsg}
+C {lab_pin.sym} 150 3880 0 0 {name=l188 lab=vss}
+C {lab_pin.sym} 130 3850 0 0 {name=l189 lab=vss}
+T {cascode, density of MKF} 340 3830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 3850 0 0 {name=MKG L=4 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 3820 0 0 {name=l190 lab=gain_ref}
+C {lab_pin.sym} 280 3850 0 0 {name=l191 lab=vcn}
+C {lab_pin.sym} 320 3880 0 0 {name=l192 lab=cg}
+C {lab_pin.sym} 320 3850 0 0 {name=l193 lab=vss}
+T {threshold current, 2 uA: MPD's density at twice its area for matching. It has no cascode, because its drain sits at vref + 0.3 V, and at 1.7 V the 0.3 V left matches MPD's own} 0 4060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4150 0 0 {name=MPT L=3.9 W=7.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 4120 0 0 {name=l194 lab=spt}
+C {lab_pin.sym} -20 4150 0 0 {name=l195 lab=pd}
+C {lab_pin.sym} 20 4180 0 0 {name=l196 lab=thr_ref}
+C {lab_pin.sym} 20 4150 0 0 {name=l197 lab=vdd}
+T {100 k, as RPD} 190 4130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 150 4150 0 0 {name=RPT W=1 L=306.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 150 4120 0 0 {name=l198 lab=spt}
+C {lab_pin.sym} 150 4180 0 0 {name=l199 lab=vdd}
+C {lab_pin.sym} 130 4150 0 0 {name=l200 lab=vdd}
