@@ -13,7 +13,7 @@ dac_reference block testbench
 
 vsupply   vdd  0    {vsup}
 ibias     ib   0    1u
-xdut      vdd 0 i0_ref fine_ref coarse_ref ib dac_reference
+xdut      vdd 0 i0_ref fine_ref coarse_ref gain_ref thr_ref ib dac_reference
 
 * ----------------------------------------------------------------------------
 * Consumer diodes
@@ -25,6 +25,10 @@ vsense_coarse vdd  ld_coarse 0
 xload_i0      i0_ref     i0_ref     ld_i0     ld_i0     sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_fine    fine_ref   fine_ref   ld_fine   ld_fine   sky130_fd_pr__pfet_01v8 W=128 L=20 nf=64 ad=18.56 as=19.14 pd=164.48 ps=167.06
 xload_coarse  coarse_ref coarse_ref ld_coarse ld_coarse sky130_fd_pr__pfet_01v8 W=64 L=20 nf=64 ad=9.28 as=9.57 pd=101.92 ps=104.49
+
+* gain-trim copies held at vref, where the readout dumps them
+vgain_ref gain_ref 0 0.9
+vthr_ref  thr_ref  0 0.9
 
 * Current injection for the double-injection loop gain
 iinj      0 xdut.vgate  dc 0 ac 0

@@ -48,7 +48,15 @@ Cadc   adc     0      5p
 Ccmp   vout    0      0.1p
 Iinj   0       vout   dc 0 ac 0
 
-xint   vdd 0 iout vref vout rst intg ibias integrator
+* C_int at code 32
+Vg5    g5      0      1.8
+Vg4    g4      0      0
+Vg3    g3      0      0
+Vg2    g2      0      0
+Vg1    g1      0      0
+Vg0    g0      0      0
+
+xint   vdd 0 iout sum vref vout rst intg g5 g4 g3 g2 g1 g0 ibias integrator
 
 .control
 set num_threads=1
