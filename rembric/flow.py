@@ -48,10 +48,13 @@ def route_violations(log_text, report_text):
     return found
 
 
+SLACKS = ("setup_slack_ns", "hold_slack_ns", "recovery_slack_ns", "removal_slack_ns", "reset_bound_slack_ns")
+
+
 def slacks(text):
-    """Setup and hold slack in ns from one run of slack.tcl."""
+    """Worst slack in ns of each kind from one run of slack.tcl."""
     found = {}
-    for name in ("setup_slack_ns", "hold_slack_ns"):
+    for name in SLACKS:
         lines = re.findall(rf"^{name} = (.*)$", text, re.MULTILINE)
         if len(lines) != 1:
             raise FlowError(f"{name} is printed {len(lines)} times, once expected")

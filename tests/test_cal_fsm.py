@@ -146,3 +146,15 @@ def test_starts_during_a_calibration_wait_for_its_end(bench):
 def test_missing_target_fails(bench):
     with pytest.raises(subprocess.CalledProcessError):
         run(bench)
+
+
+def test_cosim_vectors_follow_the_ports(tmp_path):
+    image = tmp_path / "cosim_order_tb.vvp"
+    sources = [ROOT / "rtl" / "cal_fsm.sv", ROOT / "rtl" / "cal_fsm_cosim.sv",
+               ROOT / "tests" / "cases" / "cosim_order_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(image), *map(str, sources)],
+                   check=True)
+    text = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout
+    assert "errors = 0" in text.splitlines(), text
+    assert "codes = 18 44 101" in text.splitlines()
+    assert int(re.search(r"^samples = (\d+)$", text, re.MULTILINE).group(1)) > 320

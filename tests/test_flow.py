@@ -46,25 +46,32 @@ def test_garbled_count_fails():
 # ----------------------------------------------------------------------------
 
 
+SLACK_LOG = ("[INFO ODB-0227] LEF file\nsetup_slack_ns = 19.9814\nhold_slack_ns = -0.0412\n"
+             "recovery_slack_ns = 499.5684\nremoval_slack_ns = 0.3884\nreset_bound_slack_ns = 19.9814\n")
+
+
 def test_slack_known_answer():
-    text = "[INFO ODB-0227] LEF file\nsetup_slack_ns = 296.0553\nhold_slack_ns = -0.0412\n"
-    assert flow.slacks(text) == {"setup_slack_ns": 296.0553, "hold_slack_ns": -0.0412}
+    assert flow.slacks(SLACK_LOG) == {"setup_slack_ns": 19.9814, "hold_slack_ns": -0.0412,
+                                      "recovery_slack_ns": 499.5684, "removal_slack_ns": 0.3884,
+                                      "reset_bound_slack_ns": 19.9814}
 
 
-def test_missing_slack_fails():
-    with pytest.raises(flow.FlowError):
-        flow.slacks("setup_slack_ns = 296.0553\n")
+@pytest.mark.parametrize("name", flow.SLACKS)
+def test_missing_slack_fails(name):
+    text = "\n".join(line for line in SLACK_LOG.splitlines() if not line.startswith(name))
+    with pytest.raises(flow.FlowError, match=name):
+        flow.slacks(text)
 
 
-@pytest.mark.parametrize("value", ["nan", "inf", "-INF", "1e30", "x"])
+@pytest.mark.parametrize("value", ["nan", "inf", "-INF", "1e30", "x", "none"])
 def test_untimed_or_garbled_slack_fails(value):
     with pytest.raises(flow.FlowError):
-        flow.slacks(f"setup_slack_ns = {value}\nhold_slack_ns = 0.15\n")
+        flow.slacks(SLACK_LOG.replace("removal_slack_ns = 0.3884", f"removal_slack_ns = {value}"))
 
 
 def test_slack_printed_twice_fails():
     with pytest.raises(flow.FlowError):
-        flow.slacks("setup_slack_ns = 1.0\nhold_slack_ns = 0.2\nhold_slack_ns = 0.1\n")
+        flow.slacks(SLACK_LOG + "hold_slack_ns = 0.1\n")
 
 
 # ----------------------------------------------------------------------------
