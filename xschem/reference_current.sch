@@ -289,17 +289,29 @@ C {lab_pin.sym} 1050 3470 0 0 {name=l180 lab=sl7}
 C {lab_pin.sym} 1050 3530 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 1030 3500 0 0 {name=l182 lab=vss}
 T {copies for the gain trim} 0 3720 0 0 0.3 0.3 {}
-T {I_g, 0.24 uA: the NMOS unit at 0.247 of its W/L with 4.05 times its degeneration, so the density and the 0.15 V drop match; the longest L of the bin for matching} 0 3760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3850 0 0 {name=MNG L=19.5 W=1.206 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {I_g, 0.24 uA: the NMOS unit at a quarter of its W/L over four of its degeneration resistors, so the density and the 0.15 V drop match; the longest L of the bin for matching} 0 3760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3850 0 0 {name=MNG L=19.5 W=1.219 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3820 0 0 {name=l183 lab=cg}
 C {lab_pin.sym} -20 3850 0 0 {name=l184 lab=nd}
 C {lab_pin.sym} 20 3880 0 0 {name=l185 lab=nsg}
 C {lab_pin.sym} 20 3850 0 0 {name=l186 lab=vss}
-T {608 k, 0.15 V} 190 3830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 150 3850 0 0 {name=RNG W=1 L=1864 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 150 3820 0 0 {name=l187 lab=nsg}
-C {lab_pin.sym} 150 3880 0 0 {name=l188 lab=vss}
-C {lab_pin.sym} 130 3850 0 0 {name=l189 lab=vss}
+T {4 x 150 k, 0.15 V} 190 3830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 150 3970 0 0 {name=RNG1 W=1 L=459.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 150 3940 0 0 {name=l201 lab=nsg}
+C {lab_pin.sym} 150 4000 0 0 {name=l202 lab=ng1}
+C {lab_pin.sym} 130 3970 0 0 {name=l203 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 3970 0 0 {name=RNG2 W=1 L=459.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 3940 0 0 {name=l204 lab=ng1}
+C {lab_pin.sym} 300 4000 0 0 {name=l205 lab=ng2}
+C {lab_pin.sym} 280 3970 0 0 {name=l206 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 450 3970 0 0 {name=RNG3 W=1 L=459.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 450 3940 0 0 {name=l207 lab=ng2}
+C {lab_pin.sym} 450 4000 0 0 {name=l208 lab=ng3}
+C {lab_pin.sym} 430 3970 0 0 {name=l209 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 3970 0 0 {name=RNG4 W=1 L=459.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 3940 0 0 {name=l210 lab=ng3}
+C {lab_pin.sym} 600 4000 0 0 {name=l211 lab=vss}
+C {lab_pin.sym} 580 3970 0 0 {name=l212 lab=vss}
 T {cascode, density of MKF} 340 3830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 3850 0 0 {name=MKG L=4 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 3820 0 0 {name=l190 lab=gain_ref}

@@ -36,9 +36,9 @@ UNIT_SWITCH_N = ("nfet_01v8_lvt", 0.9, 0.15)
 UNIT_SWITCH_P = ("pfet_01v8_lvt", 1.8, 0.35)
 
 # R_gm's segment in follower_pair, so R_t is an integer number of them
-SEGMENT_WIDTH = 2
-SEGMENT_LENGTH = 106.57
-THRESHOLD_SEGMENTS = 9
+SEGMENT_WIDTH = 2.85
+SEGMENT_LENGTH = 86.54
+THRESHOLD_SEGMENTS = 16
 
 
 class Drawing(Sheet):
