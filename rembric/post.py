@@ -22,7 +22,7 @@ BITS = [f"bit{index}_v" for index in range(13, -1, -1)]
 def calibration(found, supply):
     """Figures of one calibration and its two measurements, by name."""
     names = ["level_zero_v", "hold_zero_v", "level_step_v", "hold_step_v", "step_mv",
-             "cal_start_s", "cal_done_s", "error_v", "stored_v", "ramp_start_v", *BITS]
+             "cal_start_s", "cal_done_s", "error_v", *BITS]
     values = dict(zip(names, figures.require(found, names)))
     offset, gain = measure.offset_and_gain(values["level_zero_v"], values["hold_zero_v"],
                                            values["level_step_v"], values["hold_step_v"],
@@ -36,8 +36,17 @@ def calibration(found, supply):
         "coarse_code":        code >> 7,
         "fine_code":          code & 127,
         "cal_error":          float(values["error_v"] > 0.5 * supply),
-        "stored_error_mv":    1e3 * abs(values["ramp_start_v"] - values["stored_v"]),
-    }
+    } | stored_error(found)
+
+
+def stored_error(found):
+    """Move of vout from the end of auto-zero to the ramp's start, only where
+    the run measured both levels; a run with one of the two is refused."""
+    levels = [name for name in ("stored_v", "ramp_start_v") if name in found]
+    if not levels:
+        return {}
+    stored, ramp_start = figures.require(found, ["stored_v", "ramp_start_v"])
+    return {"stored_error_mv": 1e3 * abs(ramp_start - stored)}
 
 
 def calibrate(found, supply):

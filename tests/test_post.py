@@ -56,6 +56,21 @@ def test_calibrate_garbled_figure_fails(capsys, tmp_path):
     assert status != 0
 
 
+def test_calibrate_without_the_stored_levels_prints_no_stored_figure(capsys, tmp_path):
+    # A code-load run measures neither level, so it gets no stored-level
+    # figure; a run that measured only one of the two is refused.
+    text = (CASES / "calibrate_known.log").read_text().splitlines()
+    load = tmp_path / "load.log"
+    load.write_text("\n".join(line for line in text if not line.startswith(("stored_v", "ramp_start_v"))))
+    status, printed = run(capsys, "calibrate", load)
+    assert status == 0 and "stored_error_mv" not in printed
+    assert printed["residual_uv"] == pytest.approx(42.0, rel=1e-6)
+    half = tmp_path / "half.log"
+    half.write_text("\n".join(line for line in text if not line.startswith("ramp_start_v")))
+    status, printed = run(capsys, "calibrate", half)
+    assert status != 0 and "stored_error_mv" not in printed
+
+
 def test_calibrate_missing_log_fails(capsys, tmp_path):
     status, _ = run(capsys, "calibrate", tmp_path / "absent.log")
     assert status != 0
