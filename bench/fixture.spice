@@ -4,17 +4,17 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Bridge of 1 kohm arms, offset in one arm
+* Bridge, 1 kohm arms unless arm is given, offset in one arm
 * ----------------------------------------------------------------------------
 
 * The lower inp arm carries the whole offset, so inp moves by offset_mv and
 * inn stays at vdd/2. The offset is taken at the bench's own vdd.
-.subckt bridge vdd inp inn vss offset_mv=0
+.subckt bridge vdd inp inn vss offset_mv=0 arm=1k
 .param share = {0.5 + offset_mv * 1e-3 / vdd}
-rtop_p vdd inp 1k
-rbot_p inp vss {1k * share / (1 - share)}
-rtop_n vdd inn 1k
-rbot_n inn vss 1k
+rtop_p vdd inp {arm}
+rbot_p inp vss {arm * share / (1 - share)}
+rtop_n vdd inn {arm}
+rbot_n inn vss {arm}
 .ends bridge
 
 * ----------------------------------------------------------------------------

@@ -13,15 +13,23 @@
 * Supply, bridge, reference and ADC
 * ----------------------------------------------------------------------------
 
-* The supply and the bridge's excitation are one rail with two meters. It
-* steps by -10 mV at low_at and to +10 mV at high_at.
-.param low_at  = 1
-.param high_at = 2
-vsupply  vdd        0 pwl(0 {vdd} {low_at} {vdd} {low_at + 1u} {vdd - 10m}
+* The supply and the bridge's excitation are two sources with their own
+* meters, stepping together by -10 mV at low_at and to +10 mV at high_at.
+* With shared = 1 the bridge is fed from the readout's own vdd pin instead,
+* so its current flows in the readout's rail through rail_ohm.
+.param low_at   = 1
+.param high_at  = 2
+.param shared   = 0
+.param rail_ohm = 0
+.param arm_ohm  = 1000
+vsupply  rail       0 pwl(0 {vdd} {low_at} {vdd} {low_at + 1u} {vdd - 10m}
 +                         {high_at} {vdd - 10m} {high_at + 1u} {vdd + 10m})
-vexcite  excitation 0 pwl(0 {vdd} {low_at} {vdd} {low_at + 1u} {vdd - 10m}
+rrail    rail       vdd {rail_ohm + 1e-3}
+vexcite  excite_own 0 pwl(0 {vdd} {low_at} {vdd} {low_at + 1u} {vdd - 10m}
 +                         {high_at} {vdd - 10m} {high_at + 1u} {vdd + 10m})
-xbridge  excitation inp_bridge inn 0 bridge offset_mv={offset_mv}
+rown     excite_own excitation {shared > 0.5 ? 1e9 : 1e-3}
+rshared  vdd        excitation {shared > 0.5 ? 1e-3 : 1e9}
+xbridge  excitation inp_bridge inn 0 bridge offset_mv={offset_mv} arm={arm_ohm}
 vvref    vref_drive 0 {vref}
 rvref    vref_drive vref 1k
 xadc     vout  adc 0 adc_load

@@ -286,14 +286,15 @@ def chain_control(kind, offset_mv):
     lines += sweep("fine_binary", "vfine_code", 0, SEGMENT - 1, 1)
     lines += sweep("fine_check", "vfine_code", CHECK_CODE, TOP, TOP - CHECK_CODE)
 
-    if kind == "range":
+    if kind in ("range", "shares"):
         limit = RANGE_LIMIT_MV * 1e-3
         lines += sweep("base", "vsignal", -limit, limit, f"{BASE_STEP_MV * 1e-3:g}")
         for code in (0, TOP):
             lines += chain.set_code("fine", code)
             lines += sweep(f"ends{code}", "vsignal", -limit, limit, f"{ENDS_STEP_MV * 1e-3:g}")
         lines += [*chain.set_code("fine", FINE_HOLD), "op"]
-    lines += chain.noise_lines()
+    if kind != "range":
+        lines += chain.noise_lines()
     return "\n".join(lines)
 
 
@@ -634,10 +635,12 @@ def agreement(arguments):
     figures.emit("noisy_apart_pct", 100 * np.mean(np.abs(noisy - model.residual) > APART_UV * 1e-6))
 
 
-def offset_range(arguments):
-    folder, header, netlist, supply, seed, _ = environment(False)
-    paths, coarse, fine, gm = blocks("range", folder, header, netlist, supply, 0.0)
-    noise, common = decision_noise(folder, gm, own_noise(folder, header, netlist, supply, gm))
+def range_model(folder, header, netlist, supply, noisy):
+    """Block simulations at zero offset, and the model over the offset range."""
+    paths, coarse, fine, gm = blocks("shares" if noisy else "range", folder, header, netlist, supply, 0.0)
+    noise, common = ({COARSE_CYCLES: 0.0, FINE_CYCLES: 0.0}, 0.0)
+    if noisy:
+        noise, common = decision_noise(folder, gm, own_noise(folder, header, netlist, supply, gm))
     readout = readout_from(coarse, fine, gm, paths, noise, common)
     print_blocks(readout, paths)
 
@@ -653,7 +656,12 @@ def offset_range(arguments):
         raise measure.MeasureError("the sweeps of the fine ends differ in their offsets")
     if not (low[0, 0] <= -limit * 0.9999 and low[-1, 0] >= limit * 0.9999):
         raise measure.MeasureError("the sweeps of the fine ends do not reach both ends of the range")
-    model = Range(readout, base[:, 0], base[:, 1], low[:, 0], high[:, 1] - low[:, 1])
+    return Range(readout, base[:, 0], base[:, 1], low[:, 0], high[:, 1] - low[:, 1]), noise, common, gm
+
+
+def offset_range(arguments):
+    folder, header, netlist, supply, _, _ = environment(False)
+    model, _, _, _ = range_model(folder, header, netlist, supply, noisy=False)
     offsets = np.round(np.arange(-RANGE_LIMIT_MV, RANGE_LIMIT_MV + RANGE_STEP_MV / 2, RANGE_STEP_MV), 6)
     results = sweep_range(model, offsets * 1e-3)
 
@@ -671,9 +679,13 @@ def offset_range(arguments):
     # cal_fsm itself, in Icarus, on the same tables at every offset
     figures.emit("rtl_mismatches", rtl_mismatches(folder, model, offsets * 1e-3, results))
 
-    # Noisy calibrations with the offset drawn evenly over the range. The
-    # residual is the one that a reading right after the calibration sees.
-    noisy = noisy_residuals(model, SHARE_TRIALS, seed, limit)
+
+def shares(arguments):
+    """Noisy calibrations with the offset drawn evenly over the range. The
+    residual is the one that a reading right after the calibration sees."""
+    folder, header, netlist, supply, seed, _ = environment(False)
+    model, noise, common, gm = range_model(folder, header, netlist, supply, noisy=True)
+    noisy = noisy_residuals(model, SHARE_TRIALS, seed, RANGE_LIMIT_MV * 1e-3)
     print_noise(noise, common, gm)
     figures.emit("noisy_trials", noisy.size)
     for bound in SHARE_LIMITS_UV:
@@ -681,7 +693,7 @@ def offset_range(arguments):
     figures.emit("noisy_worst_uv", 1e6 * np.max(np.abs(noisy)))
 
 
-BENCHES = {"agreement": agreement, "range": offset_range}
+BENCHES = {"agreement": agreement, "range": offset_range, "shares": shares}
 
 
 def main(argv=None):
