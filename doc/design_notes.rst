@@ -563,3 +563,58 @@ a calibration ends with the coarse code at 0 or 127 or the fine code at 0 or
    whole run of the configuration. The logic fault was shown on a patched
    copy with the logic bench alone (failures = 30614), and the whole run
    judges it.
+
+9 Gain trim, noise and the centred search
+-----------------------------------------
+
+9.1 Gain outside its window where passives cross temperature
+   With res and cap low at ff, 1.95 V, -40 C the gain read 64.17 V/V, and
+   with both high at ss, 1.7 V, 85 C it read 35.94 V/V, a spread of 1.79
+   against the window's 1.67, so no nominal C_int fits. C_int now has a
+   6-bit binary array that a gain trim sets against the clock, with R_t
+   built from 16 segments of R_gm. The trimmed gain read 49.24 V/V at
+   fast_cold (``signoff sim`` of the gain bench, schematic with trim_core
+   extracted), where the untrimmed code 32 reads 65.38 V/V.
+
+9.2 Reset loop loaded by the clear trim bits
+   The first array held the bottoms of clear bits on vref in every phase.
+   With the reset switch closed, those units hang between vout and vref
+   and load the op-amp, so the reset loop's margin fell to 50.7 degrees at
+   code 32 and 41.3 degrees at code 0 at fast_cold (``signoff sim`` of the
+   stability bench). Every bit is now switched to vout while rst is high,
+   which shorts the whole array in reset. A clear bit returns to vref on
+   the edge that opens the reset switch, half a cycle before auto-zero
+   ends, so its charge is in the stored level.
+
+9.3 Noise above 100 kHz referred point by point
+   ngspice refers the output noise to the input at every frequency, but the
+   chain's own gain falls above about 100 kHz while the integrator sums its
+   output current at every frequency. Point by point the input noise was
+   overstated there. The noise bench now refers the output noise by the
+   chain's gain at its lowest frequencies, checked flat over three points.
+
+9.4 Icarus limits in the logic
+   Icarus 13 rejects array parameters, so the fine search's moves are 8-bit
+   fields of one vector in rtl/rembric_constants.svh. vvp crashed when
+   ``$fscanf`` wrote into an output of an automatic task, so the
+   table-driven readout reads through one module variable.
+
+9.5 Unreset register seen only at gate level
+   With cal_waiting's reset removed, the RTL reset test counted no unknown
+   output, because synthesis keeps such a register holding its value
+   through reset and Icarus takes the else branch of an unknown condition.
+   On the flow's synthesised netlist with the kit's cell models the same
+   patch gave 1450 unknown outputs (logic bench on a patched copy). The
+   reset test now runs on both.
+
+9.6 Reset bound stops at the synchroniser
+   OpenSTA does not time through the registers' clear arcs, so the bound
+   on rst_n reaches only the two synchroniser registers. The release of
+   every other register is covered by the flow's recovery and removal
+   slack.
+
+9.7 Calibration time with ten fine decisions
+   The centred fine search has ten decisions, so a calibration is 196
+   cycles and one whole-readout calibration took 98 to 114 s on one
+   thread at tt, slow_hot and fast_cold (``signoff sim``, with other runs
+   on the machine). The plan's 60 s is listed as open.

@@ -7,7 +7,7 @@
 import sys
 from pathlib import Path
 
-from dac_schematics import GEOMETRY, Sheet, inverter
+from dac_schematics import GEOMETRY, Sheet, complex_gate, inverter
 
 HERE = Path(__file__).resolve().parent
 
@@ -105,14 +105,16 @@ def integrator_switches():
               "cap corners). 63 units add 6.7 pF, so the range covers R_t C_int from slow_hot to fast_cold with more "
               "than 4 % to spare, and code 32 (8.36 pF) keeps the untrimmed gain inside its window. A step is 2.2 % "
               "of C_int at code 0 and 1.3 % at code 32. Tops stay on sum; a clear bit holds its bottoms on vref, "
-              "so no plate floats")
+              "so no plate floats. In reset every bit is on vout, so the array is shorted and loads no output: "
+              "clear bits on vref cost the reset loop 17 degrees of margin at code 0 and ff, -40 C")
     model_n, width_n, length_n = UNIT_SWITCH_N
     model_p, width_p, length_p = UNIT_SWITCH_P
     for bit in reversed(range(GAIN_BITS)):
         units = 2 ** bit
         bottom = f"b{bit}"
-        inverter(sheet, f"g{bit}", f"g{bit}b", f"G{bit}")
-        sheet.mos(model_n, f"MV{bit}N", bottom, f"g{bit}", "vout", "vss", units * width_n, length_n, units,
+        complex_gate(sheet, ("or", f"g{bit}", "rst"), f"g{bit}b", f"G{bit}")
+        inverter(sheet, f"g{bit}b", f"g{bit}s", f"H{bit}")
+        sheet.mos(model_n, f"MV{bit}N", bottom, f"g{bit}s", "vout", "vss", units * width_n, length_n, units,
                   note=f"bit {bit} to vout, {units} unit switch" + ("es" if units > 1 else "")
                   + (", R C of every bit under 1/(2 pi 80 MHz), ten times the loop's unity gain" if bit == 0 else ""))
         sheet.mos(model_p, f"MV{bit}P", "vout", f"g{bit}b", bottom, "vdd", units * width_p, length_p, units)

@@ -16,46 +16,64 @@ over a 10 us window for the microcontroller's own ADC.
 
 Each bridge node drives a folded-cascode op-amp that holds the source of a
 pfet_01v8_lvt follower at the node voltage, through an NMOS level shift.
-R_gm (res_high_po, 70 kohm) between the two follower sources carries
-I_R = (inp - inn) / R_gm, so the follower drains carry I0 - I_R and I0 + I_R
-with I0 = 4 uA. The inn branch enters mirror A, whose gain k is set by two
-triode degeneration devices driven from the fine DAC. The inp branch enters
-mirror B, which has the same triode devices at the level of fine code 27.5,
-where most calibrations end, and a wide-swing cascoded PMOS mirror turns it
+R_gm (res_high_po, five 2.85 um segments, 50 kohm) between the two follower
+sources carries I_R = (inp - inn) / R_gm, so the follower drains carry
+I0 - I_R and I0 + I_R with I0 = 4 uA. The inn branch enters mirror A, whose
+gain k is set by two triode degeneration devices driven from the fine DAC.
+The inp branch enters mirror B, which has the same triode devices at the
+level of fine code 27.5, and a wide-swing cascoded PMOS mirror turns it
 round. The summing node receives
 
     I_int = (1 - k) I0 - (1 + k) I_R + I_coarse
 
-and a two-stage op-amp integrates it on C_int (six cap_mim_m3_1 units,
-6.0 pF) with a reset switch, so the gain is G = (1 + k) T / (R_gm C_int),
-47.6 V/V nominal for T = 10 us. The reference currents are cascoded copies
-of I_ref = V_div / R_ref with V_div a res_high_po divider of vdd, so the
-correction follows the bridge when the supply moves.
+and a two-stage op-amp integrates it on C_int with a reset switch, so the
+gain is G = (1 + k) T / (R_gm C_int) for T = 10 us. The reference currents
+are cascoded copies of I_ref = V_div / R_ref with V_div a res_high_po
+divider of vdd, so the correction follows the bridge when the supply moves.
 
-The coarse DAC steers 127 units of 16 nA between the summing node and a dump
-node at vref, so no unit is ever switched off. Its lower four bits are
-binary and its upper three drive seven thermometer segments of 16 units
-through a decoder inside the DAC. The fine DAC has three binary bits and
-fifteen thermometer segments of eight units, and every unit feeds the ladder
-that sets the two triode gates of mirror A. The mirrors, their triode
-devices and cascodes, and the subtractor (trim_core) are drawn in Magic as
-common-centroid arrays with a ring of dummies, and every bench simulates
-trim_core's extracted netlist.
+C_int is a fixed part of five 0.99 pF cap_mim_m3_1 units and a 6-bit binary
+array of 107 fF units. A gain trim, started by gain_start, sets the array
+code against the clock. Each of its six decisions steers a copy of I_ref
+(I_g) into the summing node for 10 cycles, with iout held on vref, and the
+comparator decides whether the ramp has passed a threshold that a second
+copy of I_ref drops across R_t, sixteen segments of R_gm in the same array.
+The trimmed gain therefore depends on ratios only, and the search keeps the
+largest C_int whose ramp still passes the threshold. The gain code reads
+out with the offset codes and loads with them. R_gm has a temperature
+coefficient and the MIM capacitor has none, so the trim is meant to run at
+start-up at the operating temperature.
+
+The coarse DAC steers 127 units of 22.2 nA between the summing node and a
+dump node at vref, so no unit is ever switched off. Its lower four bits are
+binary and its upper three drive seven thermometer segments of 16 units.
+The fine DAC has three binary bits and fifteen thermometer segments of eight
+units, and every unit feeds the ladder that sets the two triode gates of
+mirror A. The mirrors, their triode devices and cascodes, and the
+subtractor (trim_core) are drawn in Magic as common-centroid arrays with a
+ring of dummies, and every bench simulates trim_core's extracted netlist.
 
 An auto-zeroed comparator (two preamp stages with output offset storage, a
 StrongARM latch and an SR latch) compares vout with the level stored during
-reset. The calibration logic (cal_fsm, SystemVerilog) runs a 7-bit
-successive-approximation search on the coarse code with 4 us windows, with
-the fine code held at 8, and then on the fine code with 10 us windows. Each
-decision resets the integrator for two cycles, holds the released level for
-one cycle while auto-zero ends, integrates and latches, so a calibration
-takes 154 clock cycles at 1 MHz.
+reset. The calibration logic (cal_fsm, SystemVerilog) runs a 7-bit binary
+search on the coarse code with 4 us windows and the fine code held at 8.
+The fine search then moves its trial code up or down by 32, 16, 8, 4, 4, 2,
+2, 1 and 1 and takes a last decision between the trial and the code below.
+Each fine window holds the code below the trial for its first half, so the
+search ends on the nearest code, and the repeated moves undo a wrong
+decision in the middle of the search. Each decision resets the integrator
+for two cycles, holds the released level for one cycle while auto-zero
+ends, integrates and latches, so a calibration takes 196 cycles at 1 MHz
+and a gain trim 84. rst_n is asserted asynchronously and released through
+two registers on clk. The design constants (hold code, windows, code
+widths, fine moves) are in `rtl/rembric_constants.svh`, which the RTL
+includes, Python reads and make turns into `build/constants.spice`.
 
     vdd --bridge--> inp --> op-amp A --> follower A --+-- R_gm --+-- follower B <-- op-amp B <-- inn
     drain A --> mirror B --> PMOS mirror -------------+
-    drain B --> trim mirror A (k from fine DAC) ------+--> summing node --> integrator --> vout --> ADC
-    coarse DAC (steered, dump to vref) ---------------+                          |
-    cal_fsm (SAR) <-- comparator (auto-zero, latch) <----------------------------+
+    drain B --> trim mirror A (k from fine DAC) ------+--> summing node --> integrator (C_int array) --> vout --> ADC
+    coarse DAC (steered, dump to vref) ---------------+         ^                        |
+    I_g (gain trim) ------------------------------------------- +                        |
+    cal_fsm (SAR) <-- comparator (auto-zero, latch, threshold over R_t) <----------------+
 
 ## 2 Results
 
@@ -144,20 +162,21 @@ levels.
 
 | Port | Direction | Function |
 |---|---|---|
-| vdd, vss | supply | 1.7 to 1.95 V. The bridge is excited from the same rail. |
+| vdd, vss | supply | 1.7 to 1.95 V at the readout's pins. The bridge is excited from the same rail. |
 | inp, inn | input | Bridge outputs, 0.825 to 1.0 V. |
 | vref | input | 0.9 V, integrator reset level and steering dump. |
 | clk | input | 1 MHz clock. |
-| rst_n | input | Asynchronous reset, active low. |
-| cal_start, meas_start | input | Start a calibration, or one measurement, on the rising edge. A start during a sequence is served when it ends. |
-| code_load, code_in[13:0] | input | Load a stored coarse and fine code instead of calibrating, on the rising edge. |
+| rst_n | input | Reset, active low. Asserted asynchronously, released through two registers on clk. |
+| cal_start, gain_start, meas_start | input | Start an offset calibration, a gain trim or one measurement, on the rising edge. A start during a sequence is served when it ends. |
+| code_load, code_in[19:0] | input | Load a stored gain, coarse and fine code instead of trimming and calibrating, on the rising edge. |
 | vout | output | Integrator output, for the MCU's ADC. |
-| cal_done | output | Calibration finished, or a code loaded. |
-| cal_error | output | The coarse code ended at 0 or 127, or the fine code at 0 or 127, so the offset is out of range. The code is kept. |
+| cal_done | output | Offset calibration finished, or a code loaded. |
+| gain_done | output | Gain trim finished, or a code loaded. |
+| cal_error | output | An offset flag (coarse or fine code ended at 0 or 127) or a gain flag (gain code ended at 0 or 63). Each flag is cleared only by its own sequence, a code load or reset. The codes are kept. |
 | busy | output | A sequence is running. |
 | ref_valid | output | vout holds the reset level (one cycle). |
 | valid | output | vout holds the end of the window. |
-| code_out[13:0] | output | Coarse code in bits 13 to 7, fine code in bits 6 to 0. |
+| code_out[19:0] | output | Gain code in bits 19 to 14, coarse code in bits 13 to 7, fine code in bits 6 to 0. |
 
 A measurement holds the reset level for one cycle with ref_valid, integrates
 for 10 cycles and holds with valid. The input-referred result is the
@@ -179,27 +198,32 @@ bench.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| calibrate | Whole readout with cal_fsm in d_cosim, calibration, two measurements (0 and 1 mV) | residual_uv, cycles, codes, cal_error, stored_error_mv |
-| gain | Whole readout, mid-scale codes loaded, windows at -2 and +2 mV | gain |
+| calibrate | Whole readout with cal_fsm in d_cosim, gain code 32 loaded, calibration, two measurements (0 and 1 mV); also with the bridge on the readout's rail (shared, rail_ohm, arm_ohm) | residual_uv, cycles, codes, cal_error, stored_error_mv |
+| gain | Whole readout, gain code 32 and mid-scale offset codes loaded, windows at -2 and +2 mV, then a gain trim through cal_fsm and the same windows | gain (trimmed), untrimmed_gain, gain_code, trim_cycles, threshold_input_mv |
 | supply | Whole readout, a calibration and then one measurement | idd_ua, idd_calibrate_ua, idd_max_ua |
 | supply_step | Calibration at vdd, measurements at vdd - 10 mV and vdd + 10 mV | residual_uv, shift_uv |
 | trim | Chain into vref, every fine code at the coarse code for the offset, or the coarse ends | fine_step_uv, coverage_mv |
 | linearity | Chain into vref, codes from the search, 11 points over +/-5 mV | nonlinearity_pct |
-| noise | .noise of the chain at the searched codes, 1 mHz to 10 MHz, sinc squared window of 10 us | input_noise_uv and the figures from 0.1 Hz and 1 Hz |
-| stability | Double injection at each loop's 0 V probe, in place, at the codes found for the offset | five phase margins, output margin |
+| noise | .noise of the chain at the searched codes, 1 mHz to 10 MHz, referred by its gain at low frequency, sinc squared window of 10 us, with .noise runs of the integrator op-amp and the comparator added | input_noise_uv, the figures from 0.1 Hz and 1 Hz, the white, flicker, below-1-kHz, op-amp and comparator shares |
+| stability | Double injection at each loop's 0 V probe, in place, at the codes found for the offset, and at gain codes 0 and 63 | five phase margins, output margin |
 | startup | Supply ramp from 0 V against a run from the operating point | bias_ratio |
 | dac_steps | Bias, reference, both DACs and trim_core, coarse steps from bit and segment weights | coarse_over_fine, supply_move_uv |
 | model | Decision path (integrator and comparator) and signal chain into a held summing node, the model's search without noise, and one whole-readout calibration at the same corner and offset | error_uv, the model's and the transistors' codes and residuals, the noisy spread |
-| model_range | The same block simulations and the model's search every 0.05 mV from -20 to +20 mV | residual_uv, range_errors |
+| model_range | The same block simulations, the model's search every 0.05 mV from -20 to +20 mV, and cal_fsm in Icarus deciding on the same tables at every offset | residual_uv, range_errors, rtl_mismatches |
+| model_shares | The same block simulations with the chain's, op-amp's and comparator's noise, 100,000 noisy calibrations with the offset drawn evenly over +/-20 mV (seed fixed) | noisy_share_50uv_pct, noisy_share_100uv_pct |
 | drift | Calibration at 27 C, then the code loaded at -40 C and at 85 C | cold_residual_uv, hot_residual_uv |
-| logic | Self-checking Icarus bench of cal_fsm around a behavioural readout, and the reset test | failures, unknown_outputs |
+| logic | Self-checking Icarus bench of cal_fsm around a behavioural readout, with rst_n released at 20 phases of the clock, and the reset test on the RTL and on the synthesised netlist with the kit's cell models | failures, unknown_outputs |
 | flow | cal_fsm through the OpenROAD flow on sky130hd, slow and fast corners, 5 % derate | route_violations, setup and hold slack |
 | trim_core supply (own configuration) | Extracted trim_core with the fine DAC, supply moved by 10 mV | supply_move_uv |
 
 The noise figure is an estimate from .noise, because ngspice's devices are
 silent in transient. It covers the transconductor, the reference, the DACs
-and the mirrors. The integrator op-amp and the comparator are not in it.
-The band starts at 1 mHz, because the bridge is calibrated once at start-up
+and the mirrors, and adds in power the window noise of the integrator
+op-amp and of the comparator's preamp from .noise runs of each in place.
+Residuals from the transient benches are noiseless. The model's share rows
+give the noisy spread, with flicker below 1 kHz drawn once for a
+calibration and the reading after it and everything else drawn afresh for
+each decision. The band starts at 1 mHz, because the bridge is calibrated once at start-up
 and nothing removes flicker between calibration and a reading.
 
 Benches run ngspice without its HSPICE compatibility mode, with the kit's
@@ -218,10 +242,10 @@ at most points (`doc/design_notes.rst`, 8.1).
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf schematics, netlisted into build/netlist by make; the DAC schematics come from xschem/dac_schematics.py |
+| xschem/ | Leaf schematics, netlisted into build/netlist by make; the DAC schematics come from xschem/dac_schematics.py, and integrator_switches and gain_reference from xschem/trim_schematics.py |
 | spice/ | Hand-written levels above the leaves (transconductor, dac_reference, integrator, readout) |
 | layout/ | Magic script that draws trim_core, and the script that renders doc/trim_core_layout.png |
-| rtl/ | cal_fsm and its d_cosim wrapper |
+| rtl/ | cal_fsm, its d_cosim wrapper and the design constants (rembric_constants.svh) |
 | bench/ | Sign-off benches and their fixtures; bench/block holds each block's own bench, bench/logic the logic bench and reset test |
 | rembric/ | Bench post-processing, the chain, DAC step, drift, logic and flow benches, and the error-and-noise model (model.py) |
 | flow/ | OpenROAD flow settings, SDC and slack script of cal_fsm |
