@@ -18,17 +18,27 @@ Each measurement then integrates the bridge signal over a 10 us window, and
 the microcontroller's own ADC samples the held result.
 
 Each bridge node drives a folded-cascode op-amp that holds the source of a
-pfet_01v8_lvt follower at the node. R_gm (res_high_po, 70 kohm) between the
+pfet_01v8_lvt follower at the node. R_gm (res_high_po, 50 kohm) between the
 two follower sources turns the bridge voltage into a current, the follower
 drains carry I0 - I_R and I0 + I_R with I0 = 4 uA, and two NMOS mirrors and
 a cascoded PMOS subtractor deliver the difference to the integrator's
 summing node. Mirror A's gain is trimmed by the fine DAC, and the coarse DAC
-adds or steers away up to 127 units of 16 nA. A two-stage op-amp integrates
-the current on 6 pF of cap_mim_m3_1, and an auto-zeroed comparator tells the
+adds or steers away up to 127 units of 22.2 nA. A two-stage op-amp
+integrates the current on C_int, a fixed 4.95 pF and a 6-bit array of
+107 fF cap_mim_m3_1 units, and an auto-zeroed comparator tells the
 calibration logic (cal_fsm, a SystemVerilog successive-approximation
 sequencer) which way the integrator ramped. The reference currents are
 fractions of vdd, so the correction follows the bridge when the supply
 moves.
+
+The gain is set by a gain trim. It steers a copy of the reference current
+into the integrator for one window and compares the ramp with the drop of
+a second copy across R_t, a resistor of the same segments as R_gm. The
+array code that the trim finds makes the gain a ratio of currents and of
+resistors, about 50 V/V at every corner. R_gm moves with temperature and
+the capacitors do not, so the trim should be run at start-up, at the
+operating temperature. A code trimmed at 27 C moves the gain by about
+-3.4 % at 85 C and +2.8 % at -40 C.
 
 2 Ports
 -------
@@ -39,21 +49,23 @@ levels.
 ==========================  =========  ========================================================
 Port                        Direction  Function
 ==========================  =========  ========================================================
-vdd, vss                    supply     1.7 to 1.95 V, shared with the bridge excitation
+vdd, vss                    supply     1.7 to 1.95 V at the readout's pins, shared with the bridge
 inp, inn                    input      Bridge outputs, 0.825 to 1.0 V
 vref                        input      0.9 V, integrator reset level and coarse dump
 clk                         input      1 MHz clock
-rst_n                       input      Asynchronous reset, active low
-cal_start                   input      Starts a calibration on its rising edge
+rst_n                       input      Reset, active low, asserted at once, released on clk
+cal_start                   input      Starts an offset calibration on its rising edge
+gain_start                  input      Starts a gain trim on its rising edge
 meas_start                  input      Starts one measurement on its rising edge
-code_load, code_in[13:0]    input      Loads a stored code on the rising edge of code_load
+code_load, code_in[19:0]    input      Loads stored codes on the rising edge of code_load
 vout                        output     Integrator output, to the microcontroller's ADC
-cal_done                    output     Calibration finished, or a code loaded
-cal_error                   output     Coarse or fine code ended at 0 or 127
+cal_done                    output     Calibration finished, or codes loaded
+gain_done                   output     Gain trim finished, or codes loaded
+cal_error                   output     A code ended at the end of its range (see below)
 busy                        output     A sequence is running
 ref_valid                   output     vout holds the reset level (ADC sample 1)
 valid                       output     vout holds the end of the window (ADC sample 2)
-code_out[13:0]              output     Coarse code in bits 13 to 7, fine code in bits 6 to 0
+code_out[19:0]              output     Gain code in bits 19 to 14, coarse in 13 to 7, fine in 6 to 0
 ==========================  =========  ========================================================
 
 3 Timing for the microcontroller
@@ -61,22 +73,38 @@ code_out[13:0]              output     Coarse code in bits 13 to 7, fine code in
 
 Every input but rst_n is sampled on the rising edge of clk, and a start
 acts on its rising edge only. A start that arrives while a sequence runs is
-kept and served when the sequence ends, calibration first, then a code
-load, then a measurement. The sequences take the clock cycles given below.
+kept and served when the sequence ends, in the order calibration, gain
+trim, code load, measurement. rst_n is released through two registers on
+clk, so every register leaves reset on the same edge. The sequences take
+the clock cycles given below.
 
 =====================  ===========  ======================================================
 Sequence               Cycles       Outputs
 =====================  ===========  ======================================================
-Calibration            154          busy high; cal_done and cal_error at the end
-Code load              1            cal_done high, cal_error low
+Offset calibration     196          busy high; cal_done at the end
+Gain trim              84           busy high; gain_done at the end
+Code load              1            cal_done and gain_done high, both error flags cleared
 Measurement            13           ref_valid in cycle 3, valid from cycle 14 on
 =====================  ===========  ======================================================
 
-A calibration runs seven coarse decisions with 4-cycle windows and the fine
-code held at 8, then seven fine decisions with 10-cycle windows. Each
-decision resets the integrator for two cycles, releases it for one cycle
-while the comparator's auto-zero ends half a cycle after the reset opens,
-integrates, and holds for one cycle while the comparator latches.
+An offset calibration runs seven coarse decisions with 4-cycle windows and
+the fine code held at 8, then ten fine decisions with 10-cycle windows. The
+fine search moves its trial code up or down by 32, 16, 8, 4, 4, 2, 2, 1
+and 1 and ends with a decision between the trial and the code below. Each
+fine window holds the code below the trial for its first five cycles, so
+the search ends on the fine code nearest the balance, and the repeated
+moves undo a decision that noise turned. Each decision resets the
+integrator for two cycles, releases it for one cycle while the comparator's
+auto-zero ends half a cycle after the reset opens, integrates, and holds
+for one cycle while the comparator latches.
+
+A gain trim runs six decisions of 14 cycles on the gain code, from its top
+bit. The bridge path is held on vref, the trim current ramps the
+integrator for 10 cycles, and the threshold across R_t is switched onto the
+comparator's reference input for the hold cycle only. A bit is kept while
+the ramp passes the threshold, so the trim ends on the largest C_int below
+its target. The offset calibration reads the sign of a ramp only, so the
+two sequences can run in either order.
 
 A measurement resets the integrator for two cycles and then releases it.
 vout holds the reset level while ref_valid is high, for one cycle, and the
@@ -88,19 +116,23 @@ ADC input of 1 pF, 1 kohm and 5 pF. The bridge's input-referred signal is
 
     v_in = (v_valid - v_ref) / G
 
-with G the gain over the window, 47.6 V/V nominal (section 5.2).
+with G the trimmed gain over the window (section 5.2).
 
-A stored code can be loaded with code_load instead of calibrating, for
-example one found at an earlier start-up. cal_error is asserted when the
-coarse code ended at 0 or 127, or the fine code at 0 or 127; the code is
-kept, and the offset is then out of range.
+Stored codes can be loaded with code_load instead of trimming and
+calibrating, for example ones found at an earlier start-up. cal_error is
+the OR of two flags. The offset flag is set when the coarse or the fine
+code ends at 0 or 127, and the gain flag when the gain code ends at 0 or
+63. Each flag is cleared only by its own sequence, a code load or reset,
+and the codes are kept.
 
 4 Operating conditions
 ----------------------
 
-The readout is specified over the conditions below. The three corners of
+The readout is specified over the conditions below. The five corners of
 the results are tt (1.8 V, 27 C, typical passives), slow_cold (ss, 1.7 V,
--40 C, passives high) and fast_hot (ff, 1.95 V, 85 C, passives low).
+-40 C, passives high), fast_hot (ff, 1.95 V, 85 C, passives low), slow_hot
+(ss, 1.7 V, 85 C, passives high) and fast_cold (ff, 1.95 V, -40 C, passives
+low). The last two are the extremes of R_gm times C_int.
 
 ==============================  ==================================
 Condition                       Range
@@ -111,7 +143,13 @@ Bridge offset calibrated        -20 to +20 mV, plus the own offset
 Bridge signal, linear range     -5 to +5 mV
 Clock                           1 MHz
 vref                            0.9 V
+Bridge on the readout's rail    5.1 mA through 10 ohm (350 ohm arms)
 ==============================  ==================================
+
+The supply range applies at the readout's pins. Where the bridge shares
+the readout's rail, its current times the rail's impedance must leave the
+pins inside 1.7 to 1.95 V. The largest case that was run, a 350 ohm bridge
+(5.1 mA) on 10 ohm of rail, puts the pins 51 mV below the source.
 
 5 Electrical characteristics
 ----------------------------

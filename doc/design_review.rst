@@ -11,7 +11,10 @@ They worked concrete cases through it by hand and reported faults that they
 could show. A second reading of the plan and the specification added two
 cases on how figures are judged (R1 and R2). The first circuit was then
 reviewed by simulation (DR12 to DR18), and the amended plan by hand once
-more (DR19 to DR26). The table below gives each case, its severity, the fix
+more (DR19 to DR26). The complete circuit was reviewed by simulation and
+reading (DR27 to DR41; DR38 to DR40, on the schematics and benches, are
+answered separately and not listed here), and the gain-trim amendment by
+hand (DR42 to DR47). The table below gives each case, its severity, the fix
 that the design carries, and the run that covers it with its result.
 
 Results of DR1 to DR11, R1 and R2 are from the whole ``signoff run`` of the
@@ -199,6 +202,114 @@ trim_core extracted, unless it is marked "first CI", which had no layout.
      - None; those offsets lie beyond the coverage that the rows promise.
      - out_of_range_flag at +45 mV; logic_bench's range cases.
      - Asserted at +45 mV (CI). The logic bench checks cal_error at both ends of each code in every case (0 failures, CI).
+   * - DR27
+     - serious
+     - At ff, 1.95 V, -40 C with passives low the gain read 64.17 V/V, and at ss, 1.7 V, 85 C with passives high 35.94 V/V, a spread wider than the window.
+     - Both pairings are locked corners (fast_cold, slow_hot). C_int has a 6-bit trim array set by a gain trim that compares R_t C_int with the clock.
+     - gain at five corners; project rows gain_trimmed, gain_trimmed_mismatch, untrimmed_gain.
+     - Trimmed gain 49.53 V/V at tt and 49.24 V/V at fast_cold, where code 32 reads 65.38 V/V; untrimmed 47.64 V/V at tt (signoff sim, extracted trim_core). Five corners and mismatch: CI.
+   * - DR28
+     - serious
+     - Input noise read 32.45 uV at ss, 1.7 V, 85 C with passives high and +20 mV.
+     - R_gm from 70 to 50 kohm with C_int and the coarse unit scaled. The integrator op-amp's and the comparator's own window noise from .noise runs are added to the figure. Design target 27 uV.
+     - input_noise and the project row input_noise_target at five corners and both offsets.
+     - 25.16 uV at slow_hot and +20 mV, of which the op-amp 9.6 uV and the comparator 6.0 uV (signoff sim). Five corners: CI.
+   * - DR29
+     - serious
+     - The model drew all window noise afresh for every decision and left out the comparator and the integrator; 6.1 and 8.2 % of calibrations at tt ended above 50 uV.
+     - Noise below 1 kHz is one draw for a calibration and its reading; the rest, with the op-amp's and comparator's share, is new in each decision. The share above each limit comes from 100,000 calibrations over the offset range.
+     - model_noisy_share_typical, model_noisy_share.
+     - 0.006 % above 50 uV at tt and 0.004 % at fast_cold, none above 100 uV (signoff sim, model). Five corners: CI.
+   * - DR30
+     - serious
+     - rst_n released 10 ns before a clock edge with cal_start high left busy high with the mode idle.
+     - rst_n asserted asynchronously and released through two registers on clk; rst_n constrained as asynchronous in the flow.
+     - logic_bench releases rst_n at 20 phases of the clock with every start held high; the flow's slack rows.
+     - 0 failures of 7.36 million checks; recovery slack 499.57 / 499.70 ns and removal slack 0.388 / 0.171 ns at the slow / fast corner (signoff sim of logic and flow).
+   * - DR31
+     - serious
+     - With cal_waiting's reset removed, the RTL reset test reported no unknown output.
+     - The reset test also runs on the flow's synthesised netlist with the kit's cell models.
+     - logic_reset on both; the planted case cal_waiting_unreset.
+     - 0 unknown outputs on both. The planted case gives 1450 unknown outputs at gate level and none on the RTL (logic bench on a patched copy). CI runs it as a fault.
+   * - DR32
+     - moderate
+     - The logic bench drove cal_fsm from typed-in weights, the model's search was a second copy of cal_fsm's, and the hold code was typed into six files.
+     - model_range runs cal_fsm in Icarus on that run's own DAC tables at every offset of its sweep. The design constants are in rtl/rembric_constants.svh, read by the RTL, by Python and, through build/constants.spice, by the decks.
+     - model_range's rtl_mismatches; the constants test.
+     - 0 mismatches over 801 offsets at tt and at fast_cold (signoff sim, model with cal_fsm in Icarus). A unit test shows one changed code counted.
+   * - DR33
+     - moderate
+     - Without the kit's HSPICE mode ngspice takes the lower bin for a size on a bin edge; pfet_01v8 20/1 carries 3.2 % more current at ff, 85 C.
+     - Sizes off the bin edges and a test that reads each device's bin in both modes.
+     - Not built yet; listed in signoff/pending (bin_edge_sizes).
+     - Open.
+   * - DR34
+     - minor
+     - trim_core's triode row ends in mirror-unit dummies, so edge effects fall on the two triode devices alone.
+     - Dummies of the neighbouring kind at each row end.
+     - Not drawn yet; listed in signoff/pending (triode_row_dummies). fine_step_mismatch still holds with the present dummies.
+     - Open.
+   * - DR35
+     - minor
+     - A 350 ohm bridge on a shared 10 ohm rail drops the readout's supply by 51 mV, and no bench fed the bridge current through the readout's rail.
+     - A calibrate row on a shared-rail fixture; the datasheet states the largest bridge current and rail impedance.
+     - residual_offset_shared_rail.
+     - 3.73 uV at +20 mV with 350 ohm arms on 10 ohm (signoff sim, tt). Both offsets: CI.
+   * - DR36
+     - minor
+     - A supply-step post that divided by 47.6 V/V passed every test.
+     - A known case at 38.0 V/V with a different level at each point.
+     - test_supply_step_divides_by_the_measured_gain, shown to fail with a fixed gain.
+     - The test fails when the post divides by 47.6 V/V (run on a copy).
+   * - DR37
+     - minor
+     - A code-load run reported an invented stored level of 0.
+     - The calibrate post prints the stored-level figure only when both levels were measured.
+     - A post test on a load log.
+     - The post test on a load log passes; a log with one of the two levels is refused.
+   * - DR41
+     - minor
+     - The pending list named no undrawn block.
+     - A pending row names every block that is still a schematic.
+     - signoff/pending.
+     - undrawn_blocks in signoff/pending names the ten blocks that are schematics.
+   * - DR42
+     - serious
+     - A truncating 7-bit fine search left about 1 % of calibrations above 50 uV at tt with 20 uV of noise a decision.
+     - The fine search moves up and down by 32, 16, 8, 4, 4, 2, 2, 1, 1 with a last decision between t and t - 1, and each window holds t - 1 for its first half, so the code ends on the nearest step. Ten fine decisions, 196 cycles.
+     - model_noisy_share rows; calibration_cycles; logic_bench's search cases.
+     - 196 cycles; 0.006 % of model calibrations above 50 uV at tt (signoff sim). The logic bench recovered 572 injected wrong decisions.
+   * - DR43
+     - serious
+     - Nothing in the gain-trim plan lowered the noise.
+     - R_gm of 50 kohm, C_int and its array and the coarse unit scaled by 1.4.
+     - input_noise at five corners.
+     - See DR28.
+   * - DR44
+     - serious
+     - Five corners took the CI past its CPU ceiling.
+     - Offset-range and supply-step rows stay at three corners; the README keeps a table of seconds per bench and corner.
+     - The clean-clone CI run.
+     - See the README for the CI time of the clean-clone run.
+   * - DR45
+     - serious
+     - The trimmed-gain budget did not close and the search's truncation was not offset.
+     - Six bits of unit capacitors, b / a half a step low, the range sized with the array's own corner factors.
+     - gain_trimmed, gain_trimmed_mismatch.
+     - Trimmed gain 49.53 V/V at tt and 49.24 V/V at fast_cold against 48.5 to 51.5 (signoff sim). Mismatch: CI.
+   * - DR46
+     - moderate
+     - A 0.3 V threshold placed during auto-zero, or with the wrong sign, would switch the comparator's pair fully.
+     - The threshold drop sits on the comparator's vref input, switched on in the hold cycle before the latch, with the sign that brings the differential input back near zero.
+     - threshold_input_mv.
+     - 0.54 mV at tt and 2.32 mV at fast_cold against 20 mV (signoff sim).
+   * - DR47
+     - minor
+     - cal_error cleared at every cal_start; a gain code trimmed at 27 C moves with temperature; I_g could not share iout's switches.
+     - Two error flags, each cleared by its own sequence, a load or reset; the datasheet says to trim at the operating temperature; I_g has its own switch pair.
+     - logic_bench's flag cases; the datasheet.
+     - Flag cases in the logic bench pass (0 failures, signoff sim). The datasheet says the trim runs at the operating temperature.
 
 The +45 mV case of the calibration logic is covered by the project row
 out_of_range_flag, which asserts cal_error at tt (met, CI).
