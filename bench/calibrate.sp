@@ -19,8 +19,8 @@ Rembric calibration and measurement
 * middle of its valid cycle.
 .param load_code = 0
 vsignal  inp inp_bridge pwl(0 0 215u 0 215.1u 1m)
-vrst_n   rst_n_drive 0 pwl(0 0 0.8u 0 0.805u {vdd})
-vload    load_drive  0 pwl(0 0 1.2u 0 1.205u {vdd} 2.2u {vdd} 2.205u 0)
+vrst_n   rst_n_drive 0 pwl(0 0 0.3u 0 0.305u {vdd})
+vload    load_drive  0 pwl(0 0 1.2u 0 1.205u {vdd} 3.0u {vdd} 3.005u 0)
 vcal     cal_drive   0 pwl(0 0 3.2u 0 3.205u {vdd} 4.2u {vdd} 4.205u 0)
 vgstart  gain_drive  0 0
 vmeas    meas_drive  0 pwl(0 0 200.2u 0 200.205u {vdd} 201.2u {vdd} 201.205u 0

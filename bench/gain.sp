@@ -19,9 +19,9 @@ Rembric gain over a 10 us window, untrimmed and trimmed
 * from windows starting at 121.5 and 136.5 us. Each signal move falls 0.4 us
 * before its meas_start.
 .param load_code = 8256
-vrst_n   rst_n_drive 0 pwl(0 0 0.8u 0 0.805u {vdd})
+vrst_n   rst_n_drive 0 pwl(0 0 0.3u 0 0.305u {vdd})
 vcal     cal_drive   0 0
-vload    load_drive  0 pwl(0 0 1.2u 0 1.205u {vdd} 2.2u {vdd} 2.205u 0)
+vload    load_drive  0 pwl(0 0 1.2u 0 1.205u {vdd} 3.0u {vdd} 3.005u 0)
 vgstart  gain_drive  0 pwl(0 0 33.2u 0 33.205u {vdd} 34.2u {vdd} 34.205u 0)
 vmeas    meas_drive  0 pwl(0 0 3.2u 0 3.205u {vdd} 4.2u {vdd} 4.205u 0
 +                          18.2u 0 18.205u {vdd} 19.2u {vdd} 19.205u 0

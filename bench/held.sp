@@ -15,10 +15,10 @@ Rembric windows at a loaded code
 
 * Mid-scale codes are loaded at 1.5 us. The measurements start at 3.5 us and
 * 18.5 us, and the signal moves from -2 mV to +2 mV between them.
-vrst_n   rst_n_drive 0 pwl(0 0 0.8u 0 0.805u {vdd})
+vrst_n   rst_n_drive 0 pwl(0 0 0.3u 0 0.305u {vdd})
 vcal     cal_drive   0 0
 vgstart  gain_drive  0 0
-vload    load_drive  0 pwl(0 0 1.2u 0 1.205u {vdd} 2.2u {vdd} 2.205u 0)
+vload    load_drive  0 pwl(0 0 1.2u 0 1.205u {vdd} 3.0u {vdd} 3.005u 0)
 vmeas    meas_drive  0 pwl(0 0 3.2u 0 3.205u {vdd} 4.2u {vdd} 4.205u 0
 +                          18.2u 0 18.205u {vdd} 19.2u {vdd} 19.205u 0)
 .param load_code = 8256

@@ -17,8 +17,8 @@ Rembric transient linearity sweep
 * 197.5 us. The signal then starts at -5 mV and rises by 0.5 mV for each
 * window, 0.2 us before its meas_start and after the previous window's held
 * end has been sampled.
-vrst_n   rst_n_drive 0 pwl(0 0 0.8u 0 0.805u {vdd})
-vcal     cal_drive   0 pwl(0 0 1.2u 0 1.205u {vdd} 2.2u {vdd} 2.205u 0)
+vrst_n   rst_n_drive 0 pwl(0 0 0.3u 0 0.305u {vdd})
+vcal     cal_drive   0 pwl(0 0 1.2u 0 1.205u {vdd} 3.0u {vdd} 3.005u 0)
 vload    load_drive  0 0
 vgstart  gain_drive  0 0
 vmeas    meas_drive  0 pulse(0 {vdd} 198.2u 5n 5n 995n 15u)

@@ -16,18 +16,18 @@ Rembric supply current over a calibration and a measurement
 * A calibration from 1.5 us, then one measurement. The current is averaged
 * from busy rising to cal_done rising, and over the measurement from busy
 * rising to valid rising.
-vrst_n   rst_n_drive 0 pwl(0 0 0.8u 0 0.805u {vdd})
-vcal     cal_drive   0 pwl(0 0 1.2u 0 1.205u {vdd} 2.2u {vdd} 2.205u 0)
+vrst_n   rst_n_drive 0 pwl(0 0 0.3u 0 0.305u {vdd})
+vcal     cal_drive   0 pwl(0 0 1.2u 0 1.205u {vdd} 3.0u {vdd} 3.005u 0)
 vmeas    meas_drive  0 pwl(0 0 {meas_at} 0 {meas_at + 5n} {vdd} {meas_at + 1u} {vdd} {meas_at + 1.005u} 0)
 vload    load_drive  0 0
 vgstart  gain_drive  0 0
 vsignal  inp inp_bridge 0
-.param meas_at = 198.2u
+.param meas_at = 200.2u
 
 .control
 set num_threads=1
 save i(vsupply) v(busy) v(valid) v(cal_done)
-tran 50n 214.2u
+tran 50n 216.2u
 meas tran calibrate_from_s when v(busy)=0.8 rise=1
 meas tran calibrate_to_s when v(cal_done)=0.8 rise=1
 meas tran measure_from_s when v(busy)=0.8 rise=2

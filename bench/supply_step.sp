@@ -18,8 +18,8 @@ Rembric residual after a supply step
 * A calibration from 1.5 us, then four measurements starting at
 * 198.5, 213.5, 228.5 and 243.5 us: at vdd, at vdd - 10 mV, at vdd + 10 mV,
 * and at vdd + 10 mV with the 1 mV gain step.
-vrst_n   rst_n_drive 0 pwl(0 0 0.8u 0 0.805u {vdd})
-vcal     cal_drive   0 pwl(0 0 1.2u 0 1.205u {vdd} 2.2u {vdd} 2.205u 0)
+vrst_n   rst_n_drive 0 pwl(0 0 0.3u 0 0.305u {vdd})
+vcal     cal_drive   0 pwl(0 0 1.2u 0 1.205u {vdd} 3.0u {vdd} 3.005u 0)
 vmeas    meas_drive  0 pwl(0 0 198.2u 0 198.205u {vdd} 199.2u {vdd} 199.205u 0
 +                          213.2u 0 213.205u {vdd} 214.2u {vdd} 214.205u 0
 +                          228.2u 0 228.205u {vdd} 229.2u {vdd} 229.205u 0

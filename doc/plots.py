@@ -17,7 +17,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-CORNERS = {"tt": "#202020", "slow_cold": "#2060c0", "fast_hot": "#c03020"}
+# The noise runs refer the chain's output noise by its gain at low
+# frequency, which rembric.chain does, so the project root is on the path.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rembric import chain  # noqa: E402
+
+CORNERS = {"tt": "#202020", "slow_cold": "#2060c0", "fast_hot": "#c03020", "slow_hot": "#8040a0",
+           "fast_cold": "#20a060"}
 FIGURE_SIZE = (6.4, 3.6)
 DPI = 100
 WINDOW = 10e-6
@@ -131,8 +137,7 @@ def fine_dnl(run, out, name):
 def noise(run, out, name):
     """Input noise density and the density that the 10 us window passes."""
     folder = run_folder(run, "noise", "tt", "20")
-    values = table(folder / "input_noise.txt", 2)
-    frequency, density = values[:, 0], values[:, 1]
+    frequency, density = chain.noise_table(folder)
     weighted = density * np.abs(np.sinc(frequency * WINDOW))
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     axes.loglog(frequency, 1e9 * density, color="#202020", linewidth=0.8, label="input noise density")
@@ -149,18 +154,29 @@ def noise(run, out, name):
 
 
 def gain(run, out, name):
-    """Gain over the window at each corner against the specification's band."""
+    """Gain over the window at each corner, at code 32 and trimmed, against
+    the specification's band and the trimmed gain's +/-3 %."""
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     names = list(CORNERS)
-    gains = [value(run_folder(run, "gain", corner) / "post.log", "gain") for corner in names]
-    axes.bar(names, gains, color=[CORNERS[name] for name in names], width=0.5)
+    logs = [run_folder(run, "gain", corner) / "post.log" for corner in names]
+    untrimmed = [value(log, "untrimmed_gain") for log in logs]
+    trimmed = [value(log, "gain") for log in logs]
+    places = np.arange(len(names))
+    axes.bar(places - 0.18, untrimmed, width=0.34, color="#b0b0b0", label="gain code 32")
+    axes.bar(places + 0.18, trimmed, width=0.34, color=[CORNERS[name] for name in names], label="trimmed")
     for limit in (37.5, 62.5):
         axes.axhline(limit, color="#808080", linestyle="--", linewidth=0.8)
-    for index, found in enumerate(gains):
-        axes.text(index, found + 0.8, f"{found:.2f}", ha="center", fontsize=8)
-    axes.set_ylim(0, 70)
+    for limit in (48.5, 51.5):
+        axes.axhline(limit, color="#2060c0", linestyle=":", linewidth=0.8)
+    for index, found in enumerate(trimmed):
+        axes.text(index + 0.18, found + 0.8, f"{found:.1f}", ha="center", fontsize=7)
+    for index, found in enumerate(untrimmed):
+        axes.text(index - 0.18, found + 0.8, f"{found:.1f}", ha="center", fontsize=7, color="#606060")
+    axes.set_xticks(places, names)
+    axes.set_ylim(0, 75)
     axes.set_ylabel("gain (V/V)")
     axes.set_title("Gain over the 10 us window, extracted trim_core")
+    axes.legend(fontsize=7, loc="lower right")
     finish(axes, figure, out / "gain_corners.png", name)
 
 
@@ -193,8 +209,8 @@ def drift(run):
     """Prints the flicker drift below 1 mHz at each noise run of the corners."""
     for corner in CORNERS:
         for offset, folder in offsets_of(run, "noise", corner):
-            values = table(folder / "input_noise.txt", 2)
-            moves = [flicker_drift(values[:, 0], values[:, 1], seconds) for seconds in DRIFT_SECONDS]
+            frequency, density = chain.noise_table(folder)
+            moves = [flicker_drift(frequency, density, seconds) for seconds in DRIFT_SECONDS]
             print(f"flicker {corner} {offset:+g} mV: {1e9 * moves[0][1]:.1f} nV/rtHz at 1 Hz, drift "
                   + ", ".join(f"{1e6 * move:.1f} uV after {seconds:g} s" for (move, _), seconds
                               in zip(moves, DRIFT_SECONDS)))
