@@ -13,7 +13,7 @@ Rembric calibration and measurement
 * Sequence
 * ----------------------------------------------------------------------------
 
-* Gain code 32 is loaded at 1.5 us. cal_start is taken at 3.5 us and
+* Gain code 32 is loaded at 2.5 us. cal_start is taken at 3.5 us and
 * cal_done rises 196 cycles later. Each measurement starts on the edge after
 * meas_start and ends 13 cycles later. The ADC samples each level in the
 * middle of its valid cycle.

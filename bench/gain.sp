@@ -13,9 +13,10 @@ Rembric gain over a 10 us window, untrimmed and trimmed
 * Sequence
 * ----------------------------------------------------------------------------
 
-* Gain code 32 and mid-scale offset codes are loaded at 1.5 us. Windows at
+* Gain code 32 and mid-scale offset codes are loaded at 2.5 us, which also
+* raises gain_done, so the trim's gain_done is taken after its start. Windows at
 * -2 and +2 mV start at 3.5 and 18.5 us. gain_start is taken at 33.5 us and
-* gain_done rises 86 cycles later, at 119.5 us. The trimmed gain is then read
+* gain_done rises 84 cycles later, at 117.5 us. The trimmed gain is then read
 * from windows starting at 121.5 and 136.5 us. Each signal move falls 0.4 us
 * before its meas_start.
 .param load_code = 8256
@@ -47,7 +48,7 @@ end
 
 * trim
 meas tran gain_start_s when v(gain_start)=0.8 rise=1
-meas tran gain_done_s when v(gain_done)=0.8 rise=1
+meas tran gain_done_s when v(gain_done)=0.8 rise=1 td=34u
 meas tran thr_last_s when v(xdut.thr)=0.8 rise=6
 meas tran latch_last_s when v(xdut.latch)=0.8 rise=1 td=$&thr_last_s
 meas tran threshold_vout_v find v(vout) at=$&latch_last_s

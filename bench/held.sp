@@ -13,7 +13,7 @@ Rembric windows at a loaded code
 * Sequence
 * ----------------------------------------------------------------------------
 
-* Mid-scale codes are loaded at 1.5 us. The measurements start at 3.5 us and
+* Mid-scale codes are loaded at 2.5 us. The measurements start at 3.5 us and
 * 18.5 us, and the signal moves from -2 mV to +2 mV between them.
 vrst_n   rst_n_drive 0 pwl(0 0 0.3u 0 0.305u {vdd})
 vcal     cal_drive   0 0

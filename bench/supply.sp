@@ -13,7 +13,7 @@ Rembric supply current over a calibration and a measurement
 * Sequence
 * ----------------------------------------------------------------------------
 
-* A calibration from 1.5 us, then one measurement. The current is averaged
+* A calibration from 2.5 us, then one measurement. The current is averaged
 * from busy rising to cal_done rising, and over the measurement from busy
 * rising to valid rising.
 vrst_n   rst_n_drive 0 pwl(0 0 0.3u 0 0.305u {vdd})

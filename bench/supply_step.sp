@@ -15,7 +15,7 @@ Rembric residual after a supply step
 * Sequence
 * ----------------------------------------------------------------------------
 
-* A calibration from 1.5 us, then four measurements starting at
+* A calibration from 2.5 us, then four measurements starting at
 * 198.5, 213.5, 228.5 and 243.5 us: at vdd, at vdd - 10 mV, at vdd + 10 mV,
 * and at vdd + 10 mV with the 1 mV gain step.
 vrst_n   rst_n_drive 0 pwl(0 0 0.3u 0 0.305u {vdd})
