@@ -13,10 +13,11 @@ Rembric calibration and measurement
 * Sequence
 * ----------------------------------------------------------------------------
 
-* Gain code 32 is loaded at 2.5 us. cal_start is taken at 3.5 us and
-* cal_done rises 196 cycles later. Each measurement starts on the edge after
-* meas_start and ends 13 cycles later. The ADC samples each level in the
-* middle of its valid cycle.
+* Gain code 32 is loaded at 2.5 us, which raises cal_done, so the
+* calibration's cal_done is taken after its start. cal_start is taken at
+* 3.5 us and cal_done rises 196 cycles later. Each measurement starts on the
+* edge after meas_start and ends 13 cycles later. The ADC samples each level
+* in the middle of its valid cycle.
 .param load_code = 0
 vsignal  inp inp_bridge pwl(0 0 215u 0 215.1u 1m)
 vrst_n   rst_n_drive 0 pwl(0 0 0.3u 0 0.305u {vdd})
@@ -34,7 +35,7 @@ save v(adc) v(vout) v(xdut.az) v(xdut.intg) v(cal_start) v(cal_done) v(cal_error
 tran 50n 230u
 
 meas tran cal_start_s when v(cal_start)=0.8 rise=1
-meas tran cal_done_s when v(cal_done)=0.8 rise=1
+meas tran cal_done_s when v(cal_done)=0.8 rise=1 td=4u
 meas tran error_v find v(cal_error) at=200u
 meas tran bit13_v find v(code_out13) at=200u
 meas tran bit12_v find v(code_out12) at=200u
