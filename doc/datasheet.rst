@@ -155,13 +155,13 @@ pins inside 1.7 to 1.95 V. The largest case that was run, a 350 ohm bridge
 ----------------------------
 
 Unless a figure names another run, it comes from the whole ``signoff run``
-of ``signoff/rembric.toml`` in CI on a clean clone of commit 7ece831. In
+of ``signoff/rembric.toml`` in CI on a clean clone of commit b2fd880 (calibration figures from single signoff sim runs, see the README). In
 that run trim_core is simulated from its extracted layout (wiring
 capacitance) and every other block from its schematic, and mismatch runs
-use fixed seeds at tt. Figures marked "model" come from the error-and-noise
-model (section 6), whose parameters are block simulations of the same run.
-The noise figures are estimates from .noise, because ngspice's devices are
-silent in transient.
+use fixed seeds at tt. Residuals from transients are noiseless, because
+ngspice's devices are silent in transient. Figures marked "model" come from
+the error-and-noise model (section 6), whose parameters are block
+simulations of the same run. The noise figures are estimates from .noise.
 
 5.1 Offset calibration
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -173,36 +173,40 @@ gives it with the calibration's other figures.
 ==============================================  ===============  ===============================================
 Figure                                          Limit            Result, run
 ==============================================  ===============  ===============================================
-Residual offset, tt, +/-20 mV                   <= 50 uV         11.9 uV (-20 mV), 1.95 uV (+20 mV), calibrate
-Residual offset, every corner, +/-20 mV         <= 100 uV        12.9 uV worst (slow_cold, +20 mV), calibrate
-Residual offset at 7 offsets, every corner      <= 100 uV        13.5 uV worst (tt, +5.6 mV), calibrate
-Residual offset, 8 mismatch samples each way    <= 100 uV        19.4 uV worst (-20 mV, sample 2), calibrate
-Residual offset, every 0.05 mV, every corner    <= 100 uV        18.3 uV worst (tt), model
-Residual offset, every 0.05 mV, 20 samples      <= 100 uV        23.4 uV worst (sample 19), model
-Calibration time                                <= 200 cycles    154.3 cycles, calibrate
-Largest fine step, input-referred               <= 25 uV         19.1 uV (slow_cold, +20 mV), trim
-Largest fine step, 8 samples each way           <= 25 uV         21.0 uV (+20 mV, sample 5), trim
-Coarse coverage, smaller direction              >= 20 mV         34.2 mV (slow_cold), trim
-Coarse coverage, mean - 4 sigma, 20 samples     >= 20 mV         29.9 mV (positive 30.6, negative 28.7), trim
-Largest coarse step over the fine span          <= 0.8           0.428 (fast_hot), 0.380 in 20 samples, dac_steps
-cal_error at +45 mV                             asserted         asserted (tt), range
+Residual offset, tt, +/-20 mV (noiseless)       <= 50 uV         3.50 uV (-20 mV), 0.32 uV (+20 mV), sim, calibrate
+Residual offset, five corners, +/-20 mV         <= 100 uV        0.24 uV (slow_hot, +20 mV), 1.22 uV (fast_cold, -20 mV), sim, calibrate
+Residual offset at 7 offsets, three corners     <= 100 uV        not measured in that run, calibrate
+Residual offset, 8 mismatch samples each way    <= 100 uV        not measured in that run, calibrate
+Residual offset, bridge on a 10 ohm rail, tt    <= 50 uV         2.38 uV (-20 mV), 3.73 uV (+20 mV), sim, calibrate
+Residual offset, every 0.05 mV, five corners    <= 100 uV        12.3 uV worst of five corners and 20 samples, model
+Noisy calibrations above 50 uV, tt              <= 0.3 %         0.006 % of 100,000, model
+Noisy calibrations above 100 uV, five corners   <= 0.3 %         0.000 % (0.011 % above 50 uV at slow_hot) of 100,000, model
+Calibration time                                <= 200 cycles    196.3 cycles, calibrate
+Largest fine step, input-referred               <= 25 uV         18.5 uV (fast_cold, +20 mV), trim
+Largest fine step, 8 samples each way           <= 25 uV         15.4 uV worst, trim
+Coarse coverage, smaller direction              >= 20 mV         33.7 mV (slow_hot), trim
+Coarse coverage, mean - 4 sigma, 20 samples     >= 20 mV         29.9 mV (positive 28.4, negative 29.1), trim
+Largest coarse step over the fine span          <= 0.8           0.588 worst (corners and 20 samples), dac_steps
+cal_error at +45 mV                             asserted         not measured in that run (tt), range
 ==============================================  ===============  ===============================================
+
+The noisy shares come from 100,000 model calibrations at each corner with
+the bridge offset drawn evenly over +/-20 mV and a fixed seed. Flicker below
+1 kHz is one draw for a calibration and the reading after it, and the
+chain's noise above 1 kHz, the integrator op-amp's and the comparator's are
+drawn afresh for every decision.
 
 The plot below gives the residual over the whole offset range. The lines
 are the model's noiseless calibration every 0.05 mV at each corner, and the
-circles the whole-readout calibrations at seven offsets. The search ends
-on the side where the summing current is still too low, so the residual is
-positive and at most about one fine step (18.3 uV worst at the corners), and
-no offset in the range ends with cal_error (model_range, every corner and
-20 samples).
+circles the whole-readout calibrations. The fine search ends on the nearest
+code, so the residual lies within about half a fine step either side of
+zero.
 
 .. image:: residual_offset.png
 
 The fine DAC has three binary bits and fifteen thermometer segments of eight
 units. The plot below gives its differential nonlinearity at both offsets
-of each corner, in fine steps of that run (trim bench, 128 codes). The step
-scales with mirror A's current, so it is 14.3 uV at -20 mV and 17.7 uV at
-+20 mV at tt.
+of each corner, in fine steps of that run (trim bench, 128 codes).
 
 .. image:: fine_dnl.png
 
@@ -210,77 +214,63 @@ scales with mirror A's current, so it is 14.3 uV at -20 mV and 17.7 uV at
 ~~~~~~~~
 
 The gain is the ramp over the 10 us window per volt of bridge signal, from
-two measurements at -2 and +2 mV with a loaded code (gain bench). It follows
-R_gm times C_int, which the passives' corners move, and the readout has no
-gain trim, so the microcontroller calibrates the gain of the system where it
-needs better than the specification's window.
+two measurements at -2 and +2 mV (gain bench). The bench first measures it
+with gain code 32 loaded, then runs the gain trim through cal_fsm and
+measures it again. The trimmed gain depends on the ratios of R_t to R_gm and
+of the threshold current to the trim current, so it holds at every corner,
+while the gain at code 32 follows R_gm times C_int.
 
 .. image:: gain_corners.png
 
 The gain at each corner is given below.
 
-===========  ========  ============
-Corner       Gain      Limit
-===========  ========  ============
-tt           47.23     37.5 to 62.5
-slow_cold    38.05     37.5 to 62.5
-fast_hot     60.50     37.5 to 62.5
-===========  ========  ============
+===========  ==============  ==============  ==========  ============
+Corner       Trimmed         Code 32         Gain code   Trim input
+===========  ==============  ==============  ==========  ============
+tt           49.30           47.42           29          0.49 mV
+slow_cold    49.28           37.86           14          6.38 mV
+fast_hot     49.43           61.27           51          2.23 mV
+slow_hot     49.90           35.77           10          0.92 mV
+fast_cold    48.93           64.97           58          2.29 mV
+===========  ==============  ==============  ==========  ============
+
+The trimmed gain is held to 50 V/V +/-3 % at every corner and +/-4 % over
+8 mismatch samples at tt, where it read 48.57 to 50.03 V/V. The trim takes
+84.3 cycles, and "Trim input" is the comparator's differential
+input at the trim's last latch, held under 20 mV.
 
 5.3 Linearity
 ~~~~~~~~~~~~~
 
 Over -5 to +5 mV of signal the largest deviation from the best-fit line is
-0.0004 % of full scale (fast_hot, -20 mV), from the signal chain into the
-summing node at the calibrated codes (linearity bench, 11 points). The
-transient sweep of the whole readout, a calibration and then 21 windows
-from -5 to +5 mV (``make linearity-sweep``), read 0.0028 % at +20 mV and
-0.0051 % at -20 mV of offset at tt, on commit 4583034; its record is
-``doc/linearity_sweep.rst``. The limit is 1 %.
+0.0009 % of full scale, from the signal chain into the summing node at the
+calibrated codes (linearity bench, 11 points). The limit is 1 %. The
+transient sweep of the whole readout in ``doc/linearity_sweep.rst`` was made
+on an earlier circuit (R_gm of 70 kohm, no gain trim) and was not run again.
 
 5.4 Noise
 ~~~~~~~~~
 
-The input noise is the chain's input-referred density from .noise at the
-calibrated codes, weighted by the window's sinc squared (T = 10 us) and
-integrated from 1 mHz to 10 MHz. The integrator op-amp and the comparator
-are not in the estimate. The band starts at 1 mHz because the bridge is
-calibrated once at start-up, and nothing removes flicker noise between the
-calibration and a reading; 1 mHz covers readings up to a few minutes after
-calibration. The plot gives the density at tt and +20 mV.
+The input noise is the chain's output noise from .noise at the calibrated
+codes, referred to the input by the chain's gain at low frequency, weighted
+by the window's sinc squared (T = 10 us) and integrated from 1 mHz to
+10 MHz. The window noise of the integrator op-amp and of the comparator's
+preamp, from .noise runs of each in place, is added in power. The band
+starts at 1 mHz because the bridge is calibrated once at start-up, and
+nothing removes flicker noise between the calibration and a reading. The
+plot gives the density at tt and +20 mV.
 
 .. image:: input_noise.png
 
-The figures from each lower band edge are given below, at the worst corner
-and at tt (noise bench).
+The figures at tt and at the worst corner are given below (noise bench).
 
-==========================  ================  ====================  ==========
-Band                        tt, +20 mV        slow_cold, +20 mV     Limit
-==========================  ================  ====================  ==========
-From 1 mHz                  28.2 uV rms       29.2 uV rms           30 uV rms
-From 0.1 Hz                 26.3 uV rms       27.3 uV rms
-From 1 Hz                   25.6 uV rms       26.7 uV rms
-White share, from 1 mHz     20.6 uV rms       20.9 uV rms
-Flicker share, from 1 mHz   19.3 uV rms       20.3 uV rms
-==========================  ================  ====================  ==========
+==============================  ================  ====================  ==========
+Figure                          tt, +20 mV        slow_hot, +20 mV     Limit
+==============================  ================  ====================  ==========
+From 1 mHz, total               22.48 uV rms      25.02 uV rms          30 uV rms
+==============================  ================  ====================  ==========
 
-Flicker noise below 1 mHz appears as a drift of the offset after the
-calibration. Extended below 1 mHz as K / f, with K fitted to the density
-from 1 mHz to 1 Hz (about 4.3 uV/rtHz at 1 Hz at every corner), it moves
-the input offset by the rms amounts below after the time given (computed by
-``doc/plots.py`` from the noise runs; fast_hot, the largest, beside tt).
-
-=============  ==============  ==============
-Time           tt              fast_hot
-=============  ==============  ==============
-1000 s         9.5 uV rms      9.8 uV rms
-10,000 s       13.2 uV rms     13.7 uV rms
-100,000 s      16.1 uV rms     16.7 uV rms
-1,000,000 s    18.6 uV rms     19.3 uV rms
-=============  ==============  ==============
-
-A reading long after calibration therefore carries the window's 28 to
-29 uV rms plus this drift, or recalibrates at a known zero of the bridge.
+The design target is 27 uV at every corner and both offsets.
 
 5.5 Supply
 ~~~~~~~~~~
@@ -291,54 +281,41 @@ given below (supply and supply_step benches).
 ====================================================  ===========  ==================================
 Figure                                                Limit        Result, run
 ====================================================  ===========  ==================================
-Supply current over a measurement, bridge excluded    <= 300 uA    192.3 uA (tt), supply
-Supply current over a calibration                     <= 300 uA    192.2 uA (tt), supply
-Move of the held residual per 10 mV of supply         <= 10 uV     5.6 uV worst (slow_cold, -20 mV)
-Residual after a +/-10 mV supply step                 <= 100 uV    16.2 uV worst (slow_cold, +20 mV)
-DAC and reference share, beyond the ratiometric       <= 5 uV      3.96 uV worst (fast_hot), dac_steps
+Supply current over a measurement, bridge excluded    <= 300 uA    195.4 uA (tt), supply
+Supply current of the state that draws most           <= 300 uA    195.4 uA (tt), supply
+Move of the held residual per 10 mV of supply         <= 10 uV     13.02 uV worst (slow_cold, +20 mV)
+Residual after a +/-10 mV supply step                 <= 100 uV    10.09 uV worst (fast_hot, +20 mV)
+DAC and reference share, beyond the ratiometric       <= 5 uV      4.05 uV worst (fast_hot), dac_steps
 ====================================================  ===========  ==================================
 
 The supply-move figures hold with nominal devices. In mismatch the op-amps'
 own offset (about 1.4 mV sigma in the plan's budget) is carried by the
 ratiometric trim, which moves by 0.59 % for 10 mV, so it adds about 8 uV per
 10 mV at one sigma and 33 uV at four sigma; this share is a hand estimate,
-because no supply step is run in mismatch. The DAC and reference share alone
-read 1.7 to 5.3 uV in the 20 mismatch samples of the dac_steps bench.
+because no supply step is run in mismatch.
 
 5.6 Temperature drift of a held code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The code found at 27 C is loaded at -40 C and at 85 C, and the residual is
 measured there with the gain of that temperature (drift bench, tt process,
-1.8 V). The stretch limit is 250 uV.
-
-============  ============  ==========  ==========
-Offset        Code          -40 C       85 C
-============  ============  ==========  ==========
--20 mV        29, 26        +89.5 uV    -57.0 uV
-+20 mV        100, 12       +119.3 uV   -109.6 uV
-============  ============  ==========  ==========
-
-About 72 uV of the move does not depend on the code: held at zero offset
-with the fine code where the two mirrors match, the offset moves by -72 uV
-at -40 C and +75 uV at 85 C (single runs on commit 4583034). The part that
-depends on the code grows by about 16 % of a fine step for each code away
-from fine codes 50 to 55.
+1.8 V). The stretch limit is 250 uV. The worst residual read (not measured in that run)
+at -40 C and (not measured in that run) at 85 C.
 
 5.7 Stability and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every loop's phase margin is taken by double injection in place, at the
-codes found for each offset (stability bench). The worst figures are given
-below.
+codes found for each offset and, for the integrator, at gain codes 0 and 63
+(stability bench). The worst figures are given below.
 
 =====================================  ==========  ==========================
 Loop                                   Limit       Worst, corner
 =====================================  ==========  ==========================
-Transconductor loops                   >= 55 deg   92.0 deg, fast_hot
-Integrator, integrating                >= 55 deg   68.5 deg, fast_hot
-Integrator, reset switch closed        >= 55 deg   66.7 deg, fast_hot
-Reference current loop                 >= 55 deg   61.2 deg, fast_hot
+Transconductor loops                   >= 55 deg   92.7 deg, fast_cold
+Integrator, integrating                >= 55 deg   61.1 deg, fast_hot
+Integrator, reset switch closed        >= 55 deg   64.6 deg, fast_hot, code 63
+Reference current loop                 >= 55 deg   61.3 deg, fast_hot
 Bias and reference after a 0 V ramp    0.98-1.02   1.000 at every corner
 =====================================  ==========  ==========================
 
@@ -347,66 +324,40 @@ Bias and reference after a 0 V ramp    0.98-1.02   1.000 at every corner
 
 ``rembric/model.py`` runs cal_fsm's two searches on currents from block
 simulations at the same corner: the chain's current into a held summing
-node at every coarse code and every fine code (the fine codes rebuilt from
-the 16 segment codes and the binary codes of the first segment), its
-transconductance, and the decision path of the integrator and the
-auto-zeroed comparator, whose test current is bisected until the decision
-turns for the 4-cycle and the 10-cycle windows. The noise of each decision
-is the chain's input noise from 1 mHz weighted by that window's sinc
-squared. The model bench then runs one whole-readout calibration at the same
-corner and offset, and error_uv is the model's noiseless residual less the
-transistors', as a magnitude. The table gives both sides.
-
-=====================  ==========  ============  ============  =========  =============  =============
-Corner, offset         Codes       Model         Transistors   error_uv   Noisy spread   Apart > 30 uV
-=====================  ==========  ============  ============  =========  =============  =============
-tt, -20 mV             29, 26      12.00 uV      11.90 uV      0.10 uV    22.9 uV rms    12.0 %
-tt, +20 mV             100, 12     3.05 uV       1.95 uV       1.10 uV    22.8 uV rms    21.3 %
-slow_cold, -20 mV      27, 41      7.30 uV       8.29 uV       1.00 uV    22.8 uV rms    10.9 %
-slow_cold, +20 mV      102, 21     12.82 uV      12.87 uV      0.05 uV    25.3 uV rms    27.4 %
-fast_hot, -20 mV       31, 34      11.97 uV      11.84 uV      0.13 uV    22.3 uV rms    12.1 %
-fast_hot, +20 mV       97, 8       3.38 uV       2.09 uV       1.29 uV    22.3 uV rms    14.7 %
-=====================  ==========  ============  ============  =========  =============  =============
-
-The model found the transistors' codes in all six cases, and the limit on
-error_uv is 30 uV. The noisy spread is the standard deviation of the
-residual over 1000 searches with seeded noise on every decision (about
-42 uV rms on a coarse decision and 27 uV on a fine one), printed beside the
-agreement and gating nothing; the last column is the share of those
-searches that land more than 30 uV from the noiseless one.
-
-The decision path sets the comparator's residual offset after auto-zero, as
-it appears at vout at the latch. It is -0.034 and +0.047 mV at tt for the
-coarse and the fine window, and -0.21 to +0.23 mV over the 20 mismatch
-samples of the model_range bench (0.11 mV sigma), against the plan's
-0.5 mV. Referred to the input, the decision thresholds lie within -7.6 to
-+16.3 uV for the coarse window and -3.1 to +6.4 uV for the fine one in those
-samples.
+node at every coarse code and every fine code, its transconductance, and
+the decision path of the integrator and the auto-zeroed comparator, whose
+test current is bisected until the decision turns for the 4-cycle and the
+10-cycle windows. The design constants (hold code, windows, fine moves)
+come from ``rtl/rembric_constants.svh``, and at every offset of the range
+sweep cal_fsm itself runs in Icarus on the same tables: it ended on other
+codes than the model at 0 offsets. The model bench runs one
+whole-readout calibration at the same corner and offset, and error_uv is
+the model's noiseless residual less the transistors', as a magnitude. It
+read (not measured in that run) worst against a limit of 30 uV. The model does not carry the
+gain trim yet.
 
 7 Calibration logic
 -------------------
 
 cal_fsm is synthesisable SystemVerilog. Its own bench (``bench/logic``)
-runs it in Icarus around a behavioural model of the integrator, DACs and
-comparator with unequal step weights, and compares every calibration with
-codes found by a linear scan: a dense sweep of offsets, both sides of every
-coarse and fine boundary, 400 seeded offsets, 230 runs with one decision
-turned the wrong way (DR19), the ends of the range with cal_error (DR26),
-code_load, starts held high or queued, and rst_n in the middle of a
-sequence. The reset test drives every input unknown and checks every output
-for X or Z after rst_n. The flow takes cal_fsm through the OpenROAD flow
-scripts for sky130hd, with the slow (ss, 1.60 V, -40 C) and fast (ff,
-1.95 V, -40 C) Liberty corners and a 5 % derate. The results are given
-below.
+runs it in Icarus around a behavioural readout that integrates a current
+over the cycles of each window with whatever codes cal_fsm drives, and
+checks the nearest-code fine search, recovery from wrong decisions in the
+middle of the fine search, both error flags, queued starts, and rst_n
+released at 20 phases of the clock with every start held high. The reset
+test runs on the RTL and on the flow's synthesised netlist with the kit's
+cell models. The flow takes cal_fsm through the OpenROAD flow scripts for
+sky130hd with rst_n constrained as asynchronous, at the slow and fast
+Liberty corners with a 5 % derate. The results are given below.
 
 ================================  ==========  =====================
 Figure                            Limit       Result
 ================================  ==========  =====================
-Failed checks, logic bench        0           0 of 3,950,704
-Unknown outputs after reset       0           0
+Failed checks, logic bench        0           0
+Unknown outputs after reset       0           0 (RTL and gate level)
 Routing violations                0           0
-Setup slack, slow / fast          >= 0 ns     296.1 / 298.8 ns
-Hold slack, slow / fast           >= 0 ns     0.586 / 0.153 ns
+Setup slack, slow / fast          >= 0 ns     19.30 / 19.72 ns
+Hold slack, slow / fast           >= 0 ns     0.388 / 0.144 ns
 ================================  ==========  =====================
 
 8 Layout
@@ -427,15 +378,10 @@ readout. The other blocks are not drawn yet.
 The items below are open in ``signoff/pending`` and affect users of this
 release.
 
-- The noise estimate does not include the integrator op-amp or the
-  comparator.
+- The held residual moves by 13.02 uV worst (slow_cold, +20 mV) for 10 mV of supply, above the
+  project's 10 uV.
 - The folded-cascode op-amps keep 60 dB of gain only with their outputs
-  between 0.4 V and vdd - 0.3 V. The smallest margin to that band is
-  0.267 V (fast_hot, +20 mV).
-- The gain holds its window at the three corners and at the two passive
-  crossings of ``doc/crossings.rst`` (61.20 and 37.65 V/V). With passives
-  low at -40 C or high at 85 C, R_gm times C_int alone spans 0.733 to 1.314
-  of nominal by hand calculation, so the gain would leave its window there,
-  because the readout has no gain trim. That case has not been simulated.
+  between 0.4 V and vdd - 0.3 V.
+- The model does not carry the gain trim.
 - Only trim_core is drawn, so every other block's figures come from its
   schematic with estimated wire loads.

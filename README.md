@@ -77,53 +77,55 @@ includes, Python reads and make turns into `build/constants.spice`.
 
 ## 2 Results
 
-The table below gives the figures of the whole readout from one whole
-`signoff run` of `signoff/rembric.toml` in CI on a clean clone of commit 7ece831, with the bench of
-each figure beside it. trim_core is simulated from its extracted layout and
-every other block from its schematic. The corners are tt (1.8 V, 27 C),
-slow_cold (ss, 1.7 V, -40 C, passives high) and fast_hot (ff, 1.95 V, 85 C,
-passives low). Mismatch runs use 8 fixed-seed samples at tt unless a count is
-given.
+The table below gives the figures of the readout at the five locked corners
+tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, passives high), fast_hot
+(ff, 1.95 V, 85 C, passives low), slow_hot (ss, 1.7 V, 85 C, passives high)
+and fast_cold (ff, 1.95 V, -40 C, passives low). trim_core is simulated from
+its extracted layout and every other block from its schematic, and mismatch
+runs use 8 fixed-seed samples at tt unless a count is given. Residuals from
+transients are noiseless. Most figures come from the clean-clone CI run of
+commit b2fd880 ("CI"). In that run every deck that loads a code before a
+calibration read the load's cal_done edge as the calibration's end, so the
+calibrate, range, model and drift benches gave no figure and the run ended
+SIGNOFF FAIL. Commit e4f5397 mends the decks; the calibration figures below
+marked "sim" come from single `signoff sim` runs of the mended or earlier
+decks, and the CI of the landing is the first whole run of them.
 
-| Figure | Specification | Result | Where, bench |
+| Figure | Specification | Result | Where, bench, run |
 |---|---|---|---|
-| Residual offset after calibration, typical | <= 50 uV | 11.9 uV (-20 mV), 1.95 uV (+20 mV) | tt, calibrate |
-| Residual offset after calibration, corners | <= 100 uV | 12.9 uV worst (slow_cold +20 mV), 11.8 uV at fast_hot | calibrate |
-| Residual offset over the offset range (-20, -11.75, -3.2, 5.6, 11.75, 16.95, 20 mV, project row) | <= 100 uV, 50 uV at tt | 13.5 uV worst (tt +5.6 mV), 11.9 uV at slow_cold +16.95 mV | calibrate |
-| Residual offset in mismatch (8 samples each way) | <= 100 uV | 19.4 uV worst | tt -20 mV sample 2, calibrate |
-| Calibration time | <= 200 cycles | 154.3 cycles | every corner, calibrate |
-| Stored level against the ramp's start (project row) | <= 0.08 mV at vout | 0.0077 mV worst | fast_hot -20 mV, calibrate |
-| Fine step, input-referred | <= 25 uV | 19.1 uV worst, 14.5 to 17.9 at tt | slow_cold +20 mV, trim |
-| Fine step in mismatch (8 samples each way) | <= 25 uV | 21.0 uV worst | tt +20 mV sample 5, trim |
-| Coarse coverage, smaller direction | >= 20 mV | 34.2 mV worst | slow_cold, trim |
-| Coarse coverage, mean - 4 sigma (20 samples) | >= 20 mV | 29.9 mV (positive 30.6, negative 28.7) | tt, trim |
-| Largest coarse step over the fine span of codes 8 to 127 (project row) | <= 0.8 | 0.428 worst, 0.380 worst of 20 samples | fast_hot, dac_steps |
-| Gain over 10 us | 37.5 to 62.5 V/V | 47.23 (tt), 38.05 (slow_cold), 60.50 (fast_hot) | gain |
-| Nonlinearity over +/-5 mV | <= 1 % FS | 0.0004 % worst | fast_hot -20 mV, linearity |
-| Input noise over the window from 1 mHz, from .noise | <= 30 uV rms | 29.18 uV worst (slow_cold +20 mV), 27.4 and 28.2 uV at tt | noise |
-| Supply current, bridge excluded | <= 300 uA | 192.3 uA over a measurement, 192.2 uA over a calibration | tt, supply |
-| Phase margin, transconductor loops | >= 55 deg | 92.0 deg worst | fast_hot, stability |
-| Phase margin, integrator integrating / reset | >= 55 deg | 68.5 / 66.7 deg worst | fast_hot, stability |
-| Phase margin, reference loop | >= 55 deg | 61.2 deg worst | fast_hot, stability |
-| Start-up from a 0 V ramp | 0.98 to 1.02 | 1.000 at every corner | startup |
-| Held residual's move per 10 mV of supply (project row) | <= 10 uV | 5.6 uV worst | slow_cold -20 mV, supply_step |
-| Residual after a +/-10 mV supply step (project row) | <= 100 uV | 16.2 uV worst | slow_cold +20 mV, supply_step |
-| Op-amp output margin to 0.4 V and vdd - 0.3 V (project row) | >= 0 V | 0.267 V worst | fast_hot +20 mV, stability |
-| cal_error at +45 mV of offset (project row) | asserted | asserted | tt, range |
-| trim_core alone: supply move per 10 mV (own configuration) | <= 5 uV | 4.6 uV worst | fast_hot, trim_core supply |
-| trim_core DRC and LVS | 0 errors, match | 0 errors, match; 58,211 um2 | signoff/trim_core.toml |
-| Model against transistors on the residual offset | <= 30 uV | 1.29 uV worst, the transistors' codes in all six cases | fast_hot +20 mV, model |
-| Model's residual every 0.05 mV over +/-20 mV (project rows) | <= 100 uV, 50 uV at tt | 18.3 uV worst (tt), 23.4 uV worst of 20 samples, no cal_error | model_range |
-| Residual with the 27 C code held at -40 C / 85 C (stretch) | <= 250 uV | 119.3 / 109.6 uV worst | tt +20 mV, drift |
-| Failed checks of the logic bench / unknown outputs after reset | 0 / 0 | 0 of 3,950,704 / 0 | logic |
-| cal_fsm routing violations, setup and hold slack at slow / fast | 0, >= 0 ns | 0; setup 296.1 / 298.8 ns, hold 0.586 / 0.153 ns | flow |
-| Planted faults (bias start-up, oversized fine bit, fine hold 0, gate swap in layout) | caught | all four caught | faults |
+| Residual offset, typical | <= 50 uV | 3.50 uV (-20 mV), 0.32 uV (+20 mV) | tt, calibrate, sim |
+| Residual offset, new corners | <= 100 uV | 0.24 uV (slow_hot +20 mV), 1.22 uV (fast_cold -20 mV) | calibrate, sim |
+| Residual offset, bridge on a 10 ohm rail (project row) | <= 50 uV | 2.38 uV (-20 mV), 3.73 uV (+20 mV) | tt, calibrate, sim |
+| Calibration time | <= 200 cycles | 196.3 cycles | tt, slow_hot, fast_cold, calibrate, sim |
+| Stored level against the ramp's start (project row) | <= 0.08 mV at vout | 0.0052 mV worst | fast_cold -20 mV, calibrate, sim |
+| Trimmed gain over 10 us | 37.5 to 62.5 V/V; project 48.5 to 51.5 | 48.93 (fast_cold) to 49.90 (slow_hot) | gain, CI |
+| Trimmed gain, 8 mismatch samples (project row) | 48 to 52 V/V | 48.57 to 50.03 | tt, gain, CI |
+| Gain at code 32 (project row at tt, slow_cold, fast_hot) | 37.5 to 62.5 V/V | 47.42 (tt), 37.86 (slow_cold), 61.27 (fast_hot); 35.77 and 64.97 at slow_hot and fast_cold, no row | gain, CI |
+| Gain trim cycles / comparator input at the last trim latch | <= 90 / <= 20 mV | 84.3 / 6.38 mV worst (slow_cold) | gain, CI |
+| Fine step, input-referred | <= 25 uV | 18.49 uV worst (fast_cold +20 mV) | trim, CI |
+| Coarse coverage, smaller direction | >= 20 mV | 33.71 mV worst (slow_hot) | trim, CI |
+| Largest coarse step over the fine span (project row) | <= 0.8 | 0.588 worst | dac_steps, CI |
+| Nonlinearity over +/-5 mV | <= 1 % FS | 0.0009 % worst | linearity, CI |
+| Input noise over the window from 1 mHz, .noise | <= 30 uV rms; target 27 | 25.02 uV worst (slow_hot +20 mV), 22.48 at tt | noise, CI |
+| Supply current, bridge excluded | <= 300 uA | 195.4 uA | tt, supply, CI |
+| Held residual's move per 10 mV of supply (project row) | <= 10 uV | 13.02 uV worst (slow_cold +20 mV), not met, pending | supply_step, CI |
+| Residual after a +/-10 mV supply step (project row) | <= 100 uV | 10.09 uV worst | supply_step, CI |
+| Phase margin, transconductor loops | >= 55 deg | 92.7 deg worst | stability, CI |
+| Phase margin, integrator integrating / reset (codes 0, 32, 63) | >= 55 deg | 61.1 / 64.6 deg worst (fast_hot) | stability, CI |
+| Phase margin, reference loop | >= 55 deg | 61.3 deg worst (fast_hot) | stability, CI |
+| Start-up from a 0 V ramp | 0.98 to 1.02 | 1.000 at every corner | startup, CI |
+| Model's residual every 0.05 mV, corners and 20 samples (project rows) | <= 100 uV, 50 uV at tt | 12.3 uV worst, no cal_error | model_range, CI |
+| Offsets where cal_fsm in Icarus ends on other codes than the model (project row) | 0 | 0 at every corner and sample | model_range, CI |
+| Noisy model calibrations above 50 uV (tt) / 100 uV (every corner) | <= 0.3 % | 0.006 % / 0.000 % (0.011 % above 50 uV at slow_hot) | model_shares, CI |
+| Logic bench failures / unknown outputs (RTL and gate level) | 0 / 0 | 0 / 0 | logic, CI |
+| cal_fsm routing violations, setup and hold slack at slow / fast | 0, >= 0 ns | 0; setup 19.30 / 19.72 ns (the rst_n bound), hold 0.388 / 0.144 ns | flow, CI |
+| trim_core DRC and LVS | 0 errors, match | 0 errors, match; 58,211 um2 | signoff/trim_core.toml, CI |
 
-Every row is met in that run, and both configurations end SIGNOFF PASS.
+The model's agreement with the transistors, the held-code drift and the
++45 mV range flag were not measured in the CI run for the reason above.
 Findings left open are listed in `signoff/pending` with their best figures.
-The datasheet, with the main curves and the layout, is `doc/datasheet.rst`. The corner crossings (ss at -40 C
-with nominal passives, ff at 1.7 V and 85 C, and passives crossed against
-transistors at both temperature ends) are recorded in `doc/crossings.rst`.
+The datasheet is `doc/datasheet.rst`. The corner crossings are recorded in
+`doc/crossings.rst`.
 
 ## 3 Set-up and use
 
@@ -228,15 +230,15 @@ and nothing removes flicker between calibration and a reading.
 
 Benches run ngspice without its HSPICE compatibility mode, with the kit's
 binning of multi-finger devices kept by `wnflag`, because that mode solves
-every DC sweep point from scratch. One whole-readout calibration then takes
-58 s at tt, 68 s at slow_cold and 74 s at fast_hot on one thread
-(`signoff sim`, +20 mV). The whole `.ci/run` on a clean
-clone of commit 7ece831 took 17 minutes on this 8-core machine and 133
-CPU-minutes, so a 2-core machine needs about 66 minutes, inside CI's
-120-minute limit. The whole-readout calibrations take about half of it.
-The DC chain benches take their fine trials by operating point, because
-at slow_cold a fine-code DC sweep of the readout core needs gmin stepping
-at most points (`doc/design_notes.rst`, 8.1).
+every DC sweep point from scratch. One whole-readout calibration of 196
+cycles then takes 98 to 114 s on one thread (`signoff sim` at tt, slow_hot
+and fast_cold, with other runs on the machine). The readout's `signoff run`
+of the CI run of commit b2fd880 took 36 minutes on this 8-core machine
+(32 minutes of benches and 3 of planted faults), above the 30 minutes aimed at, and the whole `.ci/run` on 2 cores would
+take several times as long; this is listed in `signoff/pending`. The DC
+chain benches take their fine trials by operating point, because at
+slow_cold a fine-code DC sweep of the readout core needs gmin stepping at
+most points (`doc/design_notes.rst`, 8.1).
 
 ## 6 Layout of the repository
 
