@@ -75,8 +75,13 @@ Every input but rst_n is sampled on the rising edge of clk, and a start
 acts on its rising edge only. A start that arrives while a sequence runs is
 kept and served when the sequence ends, in the order calibration, gain
 trim, code load, measurement. rst_n is released through two registers on
-clk, so every register leaves reset on the same edge. The sequences take
-the clock cycles given below.
+clk, so every register leaves reset on the same edge. Start the first
+sequence no earlier than 50 us after vdd has reached its level: the bias
+and the references settle in that time, and a calibration started earlier
+can end on wrong codes with cal_error set. The start-up bench reads the
+bias and the reference loop 50 us after a 10 us ramp from 0 V (section
+5.7); it starts no sequence. The sequences take the clock cycles given
+below.
 
 =====================  ===========  ======================================================
 Sequence               Cycles       Outputs
@@ -112,7 +117,10 @@ ADC takes its first sample then. The integrator then integrates for 10
 cycles and holds, and valid rises. The ADC takes its second sample while
 valid is high; vout holds until the next sequence starts. The benches
 sample 0.5 us after ref_valid rises and 0.9 us after valid rises, into an
-ADC input of 1 pF, 1 kohm and 5 pF. The bridge's input-referred signal is
+ADC input of 1 pF on vout and 5 pF through 1 kohm. The stability figures
+hold with that input connected to vout at all times, also while the ADC is
+not sampling; with 1 pF alone on vout the integrator's margin falls below
+55 deg (section 5.7). The bridge's input-referred signal is
 
     v_in = (v_valid - v_ref) / G
 
@@ -307,7 +315,11 @@ at -40 C and (not measured in that run) at 85 C.
 
 Every loop's phase margin is taken by double injection in place, at the
 codes found for each offset and, for the integrator, at gain codes 0 and 63
-(stability bench). The worst figures are given below.
+(stability bench). The figures hold with the ADC input of 1 pF, and 5 pF
+through 1 kohm, connected to vout at all times, as in the stability bench;
+the integrator's margin depends on the load on vout, and with 1 pF alone on
+vout it falls below 55 deg at slow transistors, 1.95 V and 85 C. The
+stability bench runs no other load. The worst figures are given below.
 
 =====================================  ==========  ==========================
 Loop                                   Limit       Worst, corner

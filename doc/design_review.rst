@@ -310,6 +310,12 @@ trim_core extracted, unless it is marked "first CI", which had no layout.
      - Two error flags, each cleared by its own sequence, a load or reset; the datasheet says to trim at the operating temperature; I_g has its own switch pair.
      - logic_bench's flag cases; the datasheet.
      - Flag cases in the logic bench pass (0 failures, signoff sim). The datasheet says the trim runs at the operating temperature.
+   * - DR48
+     - minor
+     - The documents gave no wait after power-up before the first start, nor the vout load that the stability figures need.
+     - Datasheet sections 3 and 5.7 and the README's ports state both.
+     - startup, stability.
+     - Documents only.
 
 The +45 mV case of the calibration logic is covered by the project row
 out_of_range_flag, which asserts cal_error at tt (met, CI).

@@ -169,9 +169,9 @@ levels.
 | vref | input | 0.9 V, integrator reset level and steering dump. |
 | clk | input | 1 MHz clock. |
 | rst_n | input | Reset, active low. Asserted asynchronously, released through two registers on clk. |
-| cal_start, gain_start, meas_start | input | Start an offset calibration, a gain trim or one measurement, on the rising edge. A start during a sequence is served when it ends. |
+| cal_start, gain_start, meas_start | input | Start an offset calibration, a gain trim or one measurement, on the rising edge. A start during a sequence is served when it ends. Start the first sequence no earlier than 50 us after vdd has reached its level: the bias and references settle in that time, and a calibration started earlier can end on wrong codes with cal_error set. |
 | code_load, code_in[19:0] | input | Load a stored gain, coarse and fine code instead of trimming and calibrating, on the rising edge. |
-| vout | output | Integrator output, for the MCU's ADC. |
+| vout | output | Integrator output, for the MCU's ADC. The stability figures hold with the ADC input of 1 pF, and 5 pF through 1 kohm, connected to vout at all times; with 1 pF alone on vout the integrator's margin falls below 55 deg at slow transistors, 1.95 V and 85 C. |
 | cal_done | output | Offset calibration finished, or a code loaded. |
 | gain_done | output | Gain trim finished, or a code loaded. |
 | cal_error | output | An offset flag (coarse or fine code ended at 0 or 127) or a gain flag (gain code ended at 0 or 63). Each flag is cleared only by its own sequence, a code load or reset. The codes are kept. |
