@@ -232,10 +232,12 @@ Benches run ngspice without its HSPICE compatibility mode, with the kit's
 binning of multi-finger devices kept by `wnflag`, because that mode solves
 every DC sweep point from scratch. One whole-readout calibration of 196
 cycles then takes 98 to 114 s on one thread (`signoff sim` at tt, slow_hot
-and fast_cold, with other runs on the machine). The readout's `signoff run`
-of the CI run of commit b2fd880 took 36 minutes on this 8-core machine
-(32 minutes of benches and 3 of planted faults), above the 30 minutes aimed at, and the whole `.ci/run` on 2 cores would
-take several times as long; this is listed in `signoff/pending`. The DC
+and fast_cold, with other runs on the machine). The whole `.ci/run` of the
+clean-clone CI run of commit b2c02d3 took 36 minutes on this 8-core machine
+and 264 CPU-minutes by its own closing line (the readout's spec check
+1966 s, its planted faults 212 s), above the 25 minutes on 8 cores and
+120 CPU-minutes that CI must stay within; on 2 cores it would take several
+times as long. This is listed in `signoff/pending`. The DC
 chain benches take their fine trials by operating point, because at
 slow_cold a fine-code DC sweep of the readout core needs gmin stepping at
 most points (`doc/design_notes.rst`, 8.1).
